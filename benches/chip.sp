@@ -1,0 +1,49 @@
+ember_mixer whole circuit: search, hand-over, conversion
+.include $ROOT/top/ember_mixer.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/tester.spice
+
+* supplies and reference
+Vcc vcc 0 {vdd}
+Vlogic vdd 0 {vlogic}
+Iref 0 iref 50u
+
+* RF terminated during the search, then -30 dBm at 28 GHz in mission mode from 68 ns
+Xdut rf_p rf_n lo_p lo_n if_p if_n iref clk rst_n trim_en code0 code1 code2 code3 code4 code5
++ trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 trim_done trim_sat vcc vdd 0 ember_mixer
+Xrf rf_p rf_n diff_source dbm=-30 freq=28e9 delay=68n
+Xlo lo_p lo_n diff_source dbm=0 freq=27e9
+Xload if_p if_n if_load
+Xtester clk rst_n trim_en code0 code1 code2 code3 code4 code5
++ trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 tester
+
+.option method=gear reltol=1e-4 klu rshunt=1e9
+.save v(if_p) v(if_n) v(trim_done) v(trim_sat) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_code5)
+.tran 1p 73n 0 1p
+.control
+run
+meas tran done find v(trim_done) at=63n
+meas tran sat find v(trim_sat) at=63n
+let code = 0
+let weight = 1
+foreach bit trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5
+  meas tran level find v($bit) at=63n
+  if level gt 0.5
+    let code = code + weight
+  end
+  let weight = weight * 2
+end
+echo "found_code = $&code"
+let done_flag = done gt 0.5
+echo "search_done = $&done_flag"
+let sat_flag = sat gt 0.5
+echo "search_sat = $&sat_flag"
+* write the IF only when the search has finished, so an unfinished search gives no figure
+if done gt 0.5
+  set wr_singlescale
+  set wr_vecnames
+  linearize v(if_p) v(if_n)
+  wrdata chip.txt v(if_p) v(if_n)
+end
+.endc
+.end

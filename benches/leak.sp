@@ -1,0 +1,36 @@
+ember_analog LO feedthrough
+.include $ROOT/top/ember_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies and reference
+Vcc vcc 0 {vdd}
+Vlogic vdd 0 {vlogic}
+Iref 0 iref 50u
+
+* mid code 32, comparator idle
+Xd0 d0 logic_level level=0
+Xd1 d1 logic_level level=0
+Xd2 d2 logic_level level=0
+Xd3 d3 logic_level level=0
+Xd4 d4 logic_level level=0
+Xd5 d5 logic_level level=1
+Xclk cclk logic_level level=0
+Xswap cswap logic_level level=0
+
+* RF port terminated in 100 ohm
+Xdut rf_p rf_n lo_p lo_n if_p if_n iref d0 d1 d2 d3 d4 d5 cclk cswap cmp vcc vdd 0 ember_analog
+Xrf rf_p rf_n diff_source dbm=-300 freq=28e9
+Xlo lo_p lo_n diff_source dbm=0 freq=27e9
+Xload if_p if_n if_load
+
+.option method=gear reltol=1e-4 klu rshunt=1e9
+.save v(if_p) v(if_n)
+.tran 1p 5n 0 1p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+linearize v(if_p) v(if_n)
+wrdata leak.txt v(if_p) v(if_n)
+.endc
+.end

@@ -1,0 +1,53 @@
+ember_analog noise figure estimate
+.include $ROOT/top/ember_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies and reference
+Vcc vcc 0 {vdd}
+Vlogic vdd 0 {vlogic}
+Iref 0 iref 50u
+
+* mid code 32, comparator idle
+Xd0 d0 logic_level level=0
+Xd1 d1 logic_level level=0
+Xd2 d2 logic_level level=0
+Xd3 d3 logic_level level=0
+Xd4 d4 logic_level level=0
+Xd5 d5 logic_level level=1
+Xclk cclk logic_level level=0
+Xswap cswap logic_level level=0
+
+* 100 ohm differential source with its AC drive between the two halves
+Vrf srp srn dc 0 ac 1
+Rrp srp crp 50
+Rrn srn crn 50
+Crp crp rf_p 10p
+Crn crn rf_n 10p
+Rhold srn 0 1g
+
+* LO pair held switched: 100 uA through the two 2 kohm base resistors gives 0.4 V
+* A current source is used because it adds no noise and does not load the bases.
+Ihold xdut.xcore.xmix.lbn xdut.xcore.xmix.lbp dc 100u
+
+Xdut rf_p rf_n lo_p lo_n if_p if_n iref d0 d1 d2 d3 d4 d5 cclk cswap cmp vcc vdd 0 ember_analog
+Xlo lo_p lo_n diff_source dbm=-300 freq=27e9
+Xload if_p if_n if_load
+
+.noise v(if_p, if_n) Vrf lin 1 1e9 1e9
+.option rshunt=1e9
+.control
+run
+setplot noise1
+* source noise at the typical corner's 27 C, the only corner of this row
+let f_static = inoise_spectrum^2 / (4 * 1.380649e-23 * 300.15 * 100)
+let nf_static = 10 * log10(f_static)
+* A square-wave LO passes the white output noise unchanged but the signal with a weight of 2/pi,
+* and the image band adds the source noise a second time, so the estimate adds 3.92 dB and 3.01 dB.
+let nf_ssb = nf_static + 10 * log10(pi^2 / 4) + 10 * log10(2)
+echo "nf_static_db = $&nf_static"
+* output noise density at the IF pins, for the trim budget
+let out_noise_nv = onoise_spectrum * 1e9
+echo "out_noise_nv = $&out_noise_nv"
+echo "nf_ssb_db = $&nf_ssb"
+.endc
+.end

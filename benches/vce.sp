@@ -1,0 +1,52 @@
+ember_analog collector-emitter voltages
+.include $ROOT/top/ember_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies and reference
+Vcc vcc 0 {vdd}
+Vlogic vdd 0 {vlogic}
+Iref 0 iref 50u
+
+* code 0 until 4 ns, then code 63
+Vcode scode 0 pwl(0 0 4n 0 4.05n {vlogic})
+Rd0 scode d0 50
+Rd1 scode d1 50
+Rd2 scode d2 50
+Rd3 scode d3 50
+Rd4 scode d4 50
+Rd5 scode d5 50
+
+* comparator clocked at 250 MHz
+Vclk sclk 0 pulse(0 {vlogic} 1n 50p 50p 1.95n 4n)
+Rclk sclk cclk 50
+Xswap cswap logic_level level=0
+
+Xdut rf_p rf_n lo_p lo_n if_p if_n iref d0 d1 d2 d3 d4 d5 cclk cswap cmp vcc vdd 0 ember_analog
+Xrf rf_p rf_n diff_source dbm=-30 freq=28e9
+Xlo lo_p lo_n diff_source dbm=0 freq=27e9
+Xload if_p if_n if_load
+
+.option method=gear reltol=1e-4 klu rshunt=1e9
+
+* collector and emitter of every npn13G2; vce.py fails on a device whose nodes are not saved
+.save v(if_n) v(if_p) v(iref) v(vcc) v(xdut.ifa_n) v(xdut.ifa_p) v(xdut.lob_n) v(xdut.lob_p) v(xdut.mix_n)
++ v(xdut.mix_p) v(xdut.vb_if) v(xdut.vb_mix) v(xdut.xbias.eif) v(xdut.xbias.etr) v(xdut.xbias.ew)
++ v(xdut.xbias.nlob) v(xdut.xbias.pfix) v(xdut.xbias.pw) v(xdut.xcmp.emit) v(xdut.xcmp.pren) v(xdut.xcmp.prep)
++ v(xdut.xcore.xif.ena) v(xdut.xcore.xif.enb) v(xdut.xcore.xif.epa) v(xdut.xcore.xif.epb) v(xdut.xcore.xif.et)
++ v(xdut.xcore.xif.tail) v(xdut.xcore.xmix.e1a) v(xdut.xcore.xmix.e1b) v(xdut.xcore.xmix.e1c)
++ v(xdut.xcore.xmix.e1d) v(xdut.xcore.xmix.e2a) v(xdut.xcore.xmix.e2b) v(xdut.xcore.xmix.e2c)
++ v(xdut.xcore.xmix.e2d) v(xdut.xcore.xmix.e3a) v(xdut.xcore.xmix.e3b) v(xdut.xcore.xmix.e3c)
++ v(xdut.xcore.xmix.e3d) v(xdut.xcore.xmix.e4a) v(xdut.xcore.xmix.e4b) v(xdut.xcore.xmix.e4c)
++ v(xdut.xcore.xmix.e4d) v(xdut.xcore.xmix.ea) v(xdut.xcore.xmix.eb) v(xdut.xcore.xmix.et)
++ v(xdut.xcore.xmix.tail) v(xdut.xlobuf.cn) v(xdut.xlobuf.cp) v(xdut.xlobuf.tail)
+.tran 1p 8n 0 1p
+.control
+run
+* list every device with its nodes for the post script
+listing e
+set wr_singlescale
+set wr_vecnames
+linearize
+wrdata vce.txt all
+.endc
+.end
