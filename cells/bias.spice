@@ -54,9 +54,9 @@ XMPif vb_if pw vcc vcc sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=5.44p ps=19.4u p
 * 100 uA into the follower sink reference
 XMPfol vg_fol pw vcc vcc sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* IF stage tail reference, 200 uA over 1 kohm
+* IF stage tail reference, 200 uA over 1.85 kohm
 XQif vb_if vb_if eif gnd npn13G2 Nx=1
-XRif eif gnd gnd rppd w=2u l=7.4u b=0
+XRif eif gnd gnd rppd w=2u l=13.96u b=0
 XCvbif vb_if gnd cap_cmim w=10u l=10u
 
 * follower sink reference

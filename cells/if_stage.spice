@@ -15,9 +15,10 @@ XRpb epb tail gnd rppd w=2u l=0.81u b=0
 XRna ena tail gnd rppd w=2u l=0.81u b=0
 XRnb enb tail gnd rppd w=2u l=0.81u b=0
 
-* 1.6 mA tail from the Widlar branch, 0.18 V of degeneration
+* 1.6 mA tail from the Widlar branch
+* 0.35 V of degeneration keeps its VCE near 1.3 V at fast, 85 C, where the IF stage emitters sit highest
 XQT tail vb_if et gnd npn13G2 Nx=4
-XRT et gnd gnd rppd w=2u l=0.61u b=0
+XRT et gnd gnd rppd w=2u l=1.42u b=0
 
 * wire loads
 Cw1 out_p gnd 10f

@@ -8,7 +8,7 @@
 * share one draw. One device a bit also keeps the device count low for the long
 * whole-circuit transients.
 
-* Reference, four units of 29.6 uA
+* Reference, four units
 XMrefc ref ref refm gnd sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ cascode unit 4u/0.5u: short and wide so ref stays near 1.83 V at slow despite the body effect
 XMrefm refm refm gnd gnd sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ mirror unit 8u/2u: 16 um2 for about 1.6% current sigma, W/L 4 for a low VGS
 Cwire_ref ref gnd 20f
