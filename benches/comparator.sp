@@ -110,7 +110,8 @@ while k lt 8
   let bit_read = d_read gt logic_half
   let bit_late = d_late gt logic_half
   let bit_expected = expected[k]
-  let missing = (d_read lt 0) + (d_late lt 0)
+  * A failed read keeps the -1 sentinel. A low decision can sit a few nanovolts below ground, so compare with -0.5.
+  let missing = (d_read lt -0.5) + (d_late lt -0.5)
   let wrong = wrong + missing + (bit_read ne bit_expected) + (bit_late ne bit_expected)
   echo "progress: decision $&k read $&bit_read held $&bit_late expected $&bit_expected"
   let k = k + 1

@@ -33,13 +33,14 @@ XRb top prep gnd rppd w=1u l=18u b=0 $ as XRa
 
 * limit the preamplifier to about 1 GHz
 * The band-limit capacitors go to ground, not across the pair, so they also absorb the latch's common-mode kickback.
-XCbandp prep gnd cap_cmim w=2.5u l=2.5u $ with parasitics, 0.9 GHz at typical
-XCbandn pren gnd cap_cmim w=2.5u l=2.5u $ as XCbandp
+XCbandp prep gnd cap_cmim w=2.1u l=2.1u $ with the latch and XCneu loads, 0.89 GHz at typical in reset
+XCbandn pren gnd cap_cmim w=2.1u l=2.1u $ as XCbandp
 
 * evaluate in a StrongARM latch while clkb is high
-XMlt latch_tail clkb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the input pair for fast regeneration
-XMip drain_p prep latch_tail gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small gate-drain charge; 4u kicked VCE 0.1 V higher
-XMin drain_n pren latch_tail gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMip
+* The input pair sits at the preamplifier's low output level (1.1 V at slow), so it is sized for current rather than for low kickback.
+XMlt latch_tail clkb gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ twice the input pair, keeps latch_tail near 30 mV
+XMip drain_p prep latch_tail gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ current at the 1.1 V slow input level; 2u took 0.2 ns longer
+XMin drain_n pren latch_tail gnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as XMip
 XMnp latch_n latch_p drain_p gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration under 0.3 ns at slow
 XMnn latch_p latch_n drain_n gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMnp
 XMpp latch_n latch_p vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ restores the winning node to vcc
@@ -53,24 +54,32 @@ XMrdn drain_n clkb vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.
 
 * buffer the latch nodes
 * Both latch nodes get equal inverters because a gate whose load depends on the held state biased every decision the same way.
-XMbpp set latch_n vcc vcc sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the hold gates within 0.2 ns
-XMbpn set latch_n gnd gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ high switching threshold so set rises early
-XMbnp reset latch_p vcc vcc sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as XMbpp
-XMbnn reset latch_p gnd gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as XMbpn
+XMbpp set latch_n vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ light load on the latch node; 4u cost 0.25 ns
+XMbpn set latch_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ high switching threshold so set rises early
+XMbnp reset latch_p vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMbpp
+XMbnn reset latch_p gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMbpn
+
+* invert set for the output pull-up
+XMsetbp setb set vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds setb high through the reset phase
+XMsetbn setb set gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the output PMOS gate down in about 60 ps
+
+* drive the output from set and reset
+* Both drivers are off in the reset phase, and the keeper below holds the decision. A set-reset latch in this place
+* put a series PMOS in the reset path and cost 0.4 ns at slow, 85 C.
+XMop out setb vcc vcc sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives level_down and wire, about 20 fF
+XMon out reset gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ full gate drive from reset, half the PMOS
 
 * hold the decision through the reset phase
-XMqp1 q_stack reset vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ stacked pair, three times the NMOS
-XMqp2 hold holdb q_stack vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ as XMqp1
-XMqn1 hold reset gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ flips the hold latch within 0.2 ns
-XMqn2 hold holdb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMqn1
-XMqbp1 qb_stack set vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ as XMqp1
-XMqbp2 holdb hold qb_stack vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ as XMqp1
-XMqbn1 holdb set gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMqn1
-XMqbn2 holdb hold gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMqn1
+XMkp out_keep out vcc vcc sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, adds little load to out
+XMkn out_keep out gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMkp
+XMkbp out out_keep vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long and weak, so the drivers overpower it
+XMkbn out out_keep gnd gnd sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMkbp
 
-* drive the output
-XMop out holdb vcc vcc sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives level_down and wire, about 20 fF
-XMon out holdb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the PMOS
+* cancel the latch's common-mode kickback
+* clkb moves against the latch's tail and drain nodes at both clock edges. Without these capacitors the kick
+* at the start of the reset phase lifted a preamplifier device held off by a large input to 1.54 V VCE at tt, -20 C.
+XCneup prep clkb cap_cmim w=1.4u l=1.4u $ 3 fF, least VCE between 1 fF and 4 fF
+XCneun pren clkb cap_cmim w=1.4u l=1.4u $ as XCneup
 
 * wire estimates
 Cwire_ina ina gnd 3f
@@ -83,7 +92,7 @@ Cwire_latch_p latch_p gnd 2f
 Cwire_latch_n latch_n gnd 2f
 Cwire_set set gnd 1f
 Cwire_reset reset gnd 1f
-Cwire_hold hold gnd 2f
-Cwire_holdb holdb gnd 2f
+Cwire_setb setb gnd 1f
+Cwire_out_keep out_keep gnd 1f
 Cwire_out out gnd 2f
 .ends

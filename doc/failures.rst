@@ -40,6 +40,17 @@ npn13G2 VCE above 1.5 V
    0.3 V to 0.65 V, and the LO input level was raised from vcc - 0.7 V to
    vcc - 0.4 V.
 
+Comparator too slow at slow, 85 °C
+   After the common collector drop was raised, the comparator bench at slow,
+   85 °C gave its decision 2.37 ns after the logic clock fell, later than the
+   2 ns at which the logic reads it. Three stages were slow: the level_up
+   pull-down (1.14 V of gate drive against a PMOS), the StrongARM input pair
+   at the lower preamplifier output level, and a stacked-PMOS set-reset hold
+   stage. The level_up pull-downs and input inverter were doubled, the latch
+   input pair and tail doubled, the hold stage replaced by direct drive with
+   a weak keeper, and 3 fF from each preamplifier output to clkb cancels most
+   of the latch's common-mode kick. The worst delay is now 1.20 ns.
+
 Comparisons in ngspice control scripts wrote files
    ``if level > 0.5`` in a .control block redirected output to a file named
    0.5 and tested only that the vector was nonzero. The trim and chip decks
