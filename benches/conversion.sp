@@ -8,14 +8,7 @@ Vlogic vdd 0 {vlogic}
 Iref 0 iref 50u
 
 * mid code 32, comparator idle
-Xd0 d0 logic_level level=0
-Xd1 d1 logic_level level=0
-Xd2 d2 logic_level level=0
-Xd3 d3 logic_level level=0
-Xd4 d4 logic_level level=0
-Xd5 d5 logic_level level=1
-Xclk cclk logic_level level=0
-Xswap cswap logic_level level=0
+Xcode d0 d1 d2 d3 d4 d5 cclk cswap mid_code
 
 Xdut rf_p rf_n lo_p lo_n if_p if_n iref d0 d1 d2 d3 d4 d5 cclk cswap cmp vcc vdd 0 ember_analog
 Xrf rf_p rf_n diff_source dbm=-30 freq=28e9

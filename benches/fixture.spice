@@ -26,3 +26,15 @@ Cn n 0 150f
 Vs s 0 {level*vlogic}
 Rs s pin 50
 .ends logic_level
+
+* mid code 32 on the DAC bits, comparator clock and swap low
+.subckt mid_code d0 d1 d2 d3 d4 d5 cclk cswap
+Xd0 d0 logic_level level=0
+Xd1 d1 logic_level level=0
+Xd2 d2 logic_level level=0
+Xd3 d3 logic_level level=0
+Xd4 d4 logic_level level=0
+Xd5 d5 logic_level level=1
+Xclk cclk logic_level level=0
+Xswap cswap logic_level level=0
+.ends mid_code
