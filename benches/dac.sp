@@ -6,6 +6,8 @@ ember_analog trim DAC transfer
 Vcc vcc 0 {vdd}
 Vlogic vdd 0 {vlogic}
 Iref 0 iref 50u
+* start the reference diode near its VBE; from 0 V its self-heating term goes NaN at some corners
+.nodeset v(iref)=0.78
 
 * count codes 0 to 63, one every 2 ns, each bit through 50 ohm with 50 ps edges
 .param slot=2n

@@ -6,6 +6,8 @@ ember_analog LO feedthrough
 Vcc vcc 0 {vdd}
 Vlogic vdd 0 {vlogic}
 Iref 0 iref 50u
+* start the reference diode near its VBE; from 0 V its self-heating term goes NaN at some corners
+.nodeset v(iref)=0.78
 
 * mid code 32, comparator idle
 Xcode d0 d1 d2 d3 d4 d5 cclk cswap mid_code

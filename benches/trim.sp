@@ -7,6 +7,8 @@ ember_mixer trim search and hand-over
 Vcc vcc 0 {vdd}
 Vlogic vdd 0 {vlogic}
 Iref 0 iref 50u
+* start the reference diode near its VBE; from 0 V its self-heating term goes NaN at some corners
+.nodeset v(iref)=0.78
 
 * RF terminated, LO on
 Xdut rf_p rf_n lo_p lo_n if_p if_n iref clk rst_n trim_en code0 code1 code2 code3 code4 code5

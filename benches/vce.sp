@@ -6,6 +6,8 @@ ember_analog collector-emitter voltages
 Vcc vcc 0 {vdd}
 Vlogic vdd 0 {vlogic}
 Iref 0 iref 50u
+* start the reference diode near its VBE; from 0 V its self-heating term goes NaN at some corners
+.nodeset v(iref)=0.78
 
 * code 0 until 4 ns, then code 63
 Vcode scode 0 pwl(0 0 4n 0 4.05n {vlogic})
