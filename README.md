@@ -27,7 +27,58 @@ the code is a pin.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the second clean-clone CI run of 2026-12-20
+(`bash .ci/run`, which runs `signoff run signoff/ember_mixer.toml`), simulated on
+the schematic with estimated wire loads. Nothing is extracted yet. Each row holds
+at tt, slow and fast; rows marked with both temperature ends also ran at -20 °C
+and 85 °C at each corner, and rows with samples ran five fixed-seed mismatch
+samples a corner.
+
+| Row | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| conversion_gain | at least 12 dB | 13.68 dB | fast | 13.68 to 14.72 dB |
+| if_flatness (both ends) | at most 3 dB | 1.14 dB | slow, 85 °C | 0.69 to 1.14 dB |
+| lo_feedthrough (samples) | at most -30 dBm | -40.1 dBm | fast, sample 1 | -76.0 to -40.1 dBm |
+| power | at most 60 mW | 42.5 mW | tt | |
+| trim_offset (samples) | at most 4 mV | 2.35 mV | fast, sample 1 | 0.08 to 2.35 mV |
+| offset_before_trim (samples, reported) | none | 17.7 mV | fast, sample 2 | 0.09 to 17.7 mV |
+| trim_range (both ends) | at least 60 mV | 63.3 mV | fast, 85 °C | 63.3 to 68.9 mV |
+| trim_lsb (both ends) | at most 2.5 mV | 2.23 mV | tt, -20 °C | 2.04 to 2.23 mV |
+| trim_monotonic (both ends) | at least 0 mV | 1.92 mV | fast, 85 °C | 1.92 to 2.06 mV |
+| function_tt | at least 12 dB | 14.51 dB | tt | |
+| function | at least 12 dB | 13.67 dB | fast | 13.67 to 14.71 dB |
+| vce_max (both ends) | at most 1.5 V | 1.381 V | slow, -20 °C | 1.268 to 1.381 V |
+| noise_figure (stretch, an estimate from .noise) | at most 14 dB | 11.3 dB | tt | |
+| model_gain, logic_bench, logic_slack, logic_routing | | not built yet | | listed in signoff/pending |
+| p1db (stretch) | at least -15 dBm | not built yet | | listed in signoff/pending |
+
+After the hand-over the chip bench's mission-mode offset was 1.07 mV to 1.16 mV
+at the three corners (figure mission_offset_mv, no row), and the search found
+code 31 at each.
+
+The project's own rows hold the comparator block bench and the LO-peak DC points
+at every corner and both temperature ends:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| comparator_decisions | 1 | 1 | every point |
+| comparator_delay | at most 1.8 ns | 1.20 ns | slow, 85 °C |
+| comparator_vce | at most 1.5 V | 1.00 V | slow, -20 °C |
+| comparator_gain | at least 10 | 12.4 | fast, 85 °C |
+| comparator_tail | at least 0.25 V | 0.293 V | slow, -20 °C |
+| lo_peak_tail | at least 0.3 V | 0.433 V | fast, 85 °C |
+| lo_peak_pair | at least 0.3 V | 0.466 V | slow, -20 °C |
+| lo_peak_quad | at least 0 V | 0.103 V | fast, -20 °C |
+
+The chip bench at tt (search, hand-over, then conversion in mission mode) is
+plotted in doc/chip_tt.png, made by doc/plot_chip.py from a `signoff sim` run of
+the chip bench at tt on 2026-12-20 (schematic).
+
+![IF output of the chip bench at tt](doc/chip_tt.png)
+
+`make mismatch` (200 fixed-seed samples of the untrimmed DC offset at tt,
+schematic, run on 2026-12-20) gave a sigma of 16.5 mV, with samples from -32.2 mV
+to +53.3 mV.
 
 ## Running it
 
@@ -88,7 +139,17 @@ and releases trim_en.
 
 ## Run time
 
-CPU_TIME
+The long benches are slow. One chip run at typical (73 ns of transient) took
+1,678 s in the first clean-clone CI run of 2026-12-20, with eight ngspice runs
+sharing the eight cores, and a trim run (68 ns) 1,400 s to 1,700 s. That is about
+five times the plan's 5-minute budget for a long run. ngspice takes 1 ps steps
+for the 27 GHz LO with about four Newton iterations a step, and the PSP models
+of the level shifters, DAC and comparator cost about half of each iteration.
+The whole `bash .ci/run` took 75 minutes wall (465 CPU-minutes) on this
+8-core machine in the second clean-clone CI run of 2026-12-20. The 18 long runs
+(trim at three corners with five mismatch samples, chip at three corners) fill
+three waves of about 25 minutes. On a 2-core machine the same run would take
+about four times as long and would not fit CI's two hours.
 
 ## Open items
 
