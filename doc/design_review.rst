@@ -124,8 +124,8 @@ range of about 69 mV a side is 4.2 sigma.
 
 ``make trim-noise`` runs model/trim_search.py, a model of the two-pass search
 with a Gaussian error on each decision, over 200,000 offsets a case. The noise
-at the comparator is taken as 0.58 mV rms: the noise bench gives 11.7 nV/√Hz
-differential at the IF pins at tt (0.46 mV rms in the preamplifier's 1.57 GHz
+at the comparator is taken as 0.58 mV rms: the noise bench gives 11.6 nV/√Hz
+differential at the IF pins at tt in the second clean-clone CI run of 2026-12-20, schematic (0.46 mV rms in the preamplifier's 1.57 GHz
 noise bandwidth), and the comparator bench gives 0.28 mV to 0.37 mV of its own.
 With the other residual terms (LO ripple, swap residual, DAC settling, 1.02 mV
 in all) added at their worst, 0.006% of parts exceed 4 mV at a 1.95 mV step,
