@@ -24,8 +24,6 @@ Xtester clk rst_n trim_en code0 code1 code2 code3 code4 code5
 .tran 1p 73n 0 1p
 .control
 run
-* log the CPU time of the long run
-rusage cputime
 meas tran done find v(trim_done) at=63n
 meas tran sat find v(trim_sat) at=63n
 let code = 0
