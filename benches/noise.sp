@@ -37,8 +37,9 @@ setplot noise1
 let f_static = inoise_spectrum^2 / (4 * 1.380649e-23 * 300.15 * 100)
 let nf_static = 10 * log10(f_static)
 * A square-wave LO passes the white output noise unchanged but the signal with a weight of 2/pi,
-* and the image band adds the source noise a second time, so the estimate adds 3.92 dB and 3.01 dB.
-let nf_ssb = nf_static + 10 * log10(pi^2 / 4) + 10 * log10(2)
+* so the estimate adds 3.92 dB. No image term is added, because with the pair held switched
+* the white output noise already holds the source noise folded from every band.
+let nf_ssb = nf_static + 10 * log10(pi^2 / 4)
 echo "nf_static_db = $&nf_static"
 * output noise density at the IF pins, for the trim budget
 let out_noise_nv = onoise_spectrum * 1e9

@@ -32,8 +32,9 @@ Xload if_p if_n if_load
 
 * collector and emitter of every npn13G2; vce.py fails on a device whose nodes are not saved
 .save v(if_n) v(if_p) v(iref) v(vcc) v(xdut.ifa_n) v(xdut.ifa_p) v(xdut.lob_n) v(xdut.lob_p) v(xdut.mix_n)
-+ v(xdut.mix_p) v(xdut.vb_if) v(xdut.vb_mix) v(xdut.xbias.eif) v(xdut.xbias.etr) v(xdut.xbias.ew)
-+ v(xdut.xbias.nlob) v(xdut.xbias.pfix) v(xdut.xbias.pw) v(xdut.xcmp.emit) v(xdut.xcmp.pren) v(xdut.xcmp.prep)
++ v(xdut.mix_p) v(xdut.vb_if) v(xdut.vb_mix) v(xdut.xbias.eif) v(xdut.xbias.etr) v(xdut.xbias.eb)
++ v(xdut.xbias.nlob) v(xdut.xbias.pfix) v(xdut.xbias.nb) v(xdut.xbias.pg)
++ v(xdut.xbias.x1) v(xdut.xbias.x2) v(xdut.xbias.pv) v(xdut.xbias.ev) v(xdut.xcmp.emit) v(xdut.xcmp.pren) v(xdut.xcmp.prep)
 + v(xdut.xcore.xif.ena) v(xdut.xcore.xif.enb) v(xdut.xcore.xif.epa) v(xdut.xcore.xif.epb) v(xdut.xcore.xif.et)
 + v(xdut.xcore.xif.tail) v(xdut.xcore.xmix.e1a) v(xdut.xcore.xmix.e1b) v(xdut.xcore.xmix.e1c)
 + v(xdut.xcore.xmix.e1d) v(xdut.xcore.xmix.e2a) v(xdut.xcore.xmix.e2b) v(xdut.xcore.xmix.e2c)

@@ -7,8 +7,9 @@ XQ0 iref iref gnd gnd npn13G2 Nx=1
 XQ1 pfix iref gnd gnd npn13G2 Nx=1
 
 * vcc-referenced levels
-* 0.3 V keeps the quad's base-collector junction reverse biased under the 120 ohm loads
-XRrf vcc rf_bias gnd rppd w=1u l=11.3u b=0
+* 0.35 V keeps the quad's base-collector junction reverse biased under the 120 ohm loads
+* The drop is PTAT like the load drop, so the margin holds from -20 C to 85 C.
+XRrf vcc rf_bias gnd rppd w=1u l=13.27u b=0
 XCrf vcc rf_bias cap_cmim w=10u l=10u
 * 0.4 V keeps the off LO limiter device under 1.5 V VCE at the input peak
 XRloin vcc lo_in_bias gnd rppd w=1u l=15.1u b=0
@@ -16,23 +17,19 @@ XCloin vcc lo_in_bias cap_cmim w=10u l=10u
 
 * fixed PMOS bank, unit w=2u carries 25 uA
 XMP0 pfix pfix vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 23.7 uA, four DAC units of 5.9 uA for a 2.2 mV step
-XMPdac ref_dac pfix vcc vcc sg13_hv_pmos w=1.9u l=1u ng=1 as=0.65p ad=0.65p ps=4.48u pd=4.48u
 * 10 uA for the comparator
 XMPcmp ref_cmp pfix vcc vcc sg13_hv_pmos w=0.8u l=1u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
-* 100 uA for the LO pair base level
-XMPlob lo_bias pfix vcc vcc sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* 250 uA for the mixer tail reference
-XMPtr vb_mix pfix vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=6.8p ps=22.7u pd=45.4u
 * 50 uA for the LO buffer sinks
 XMPlo vg_lo pfix vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LO pair base level: VBE plus 0.61 V, so the tail node sits near 0.55 V
+* The 0.61 V is PTAT, so the tail keeps its VCE where the LO pair's VBE falls at 85 C.
+XMPlob lo_bias pg vcc vcc sg13_hv_pmos w=6.9u l=1u ng=1 as=2.35p ad=2.35p ps=14.5u pd=14.5u $ 100 uA
 XRlob lo_bias nlob gnd rppd w=1u l=23.2u b=0
 XQlob nlob nlob gnd gnd npn13G2 Nx=1
 XClob lo_bias gnd cap_cmim w=10u l=10u
 
-* mixer tail reference, 250 uA over 750 ohm
+* mixer tail reference, 312 uA over 750 ohm
 XQtr vb_mix vb_mix etr gnd npn13G2 Nx=1
 XRtr etr gnd gnd rppd w=2u l=5.5u b=0
 XCvb vb_mix gnd cap_cmim w=10u l=10u
@@ -40,19 +37,55 @@ XCvb vb_mix gnd cap_cmim w=10u l=10u
 * LO buffer sink gate
 XMNlo vg_lo vg_lo gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 100 uA sinks pull the RF and LO-input levels down from vcc
+* 100 uA sinks pull the RF and LO-input levels down from vcc, the RF one PTAT
 * They sit 0.3 V and 0.5 V under vcc, so an npn13G2 here would see up to 2.3 V.
-XMNrf rf_bias vg_lo gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNrf rf_bias vg_fol gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNloin lo_in_bias vg_lo gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Widlar cell, 100 uA from VBE difference over 359 ohm
-XQw pw iref ew gnd npn13G2 Nx=8
-XRw ew gnd gnd rppd w=2u l=2.49u b=0
-XMPw0 pw pw vcc vcc sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* PTAT loop, 58 uA from VT ln 8 over 960 ohm
+* Every tail it feeds then runs on VT over rppd, so the quad's Gm R_L and the IF stage's resistor ratio
+* hold over the resistor corner and temperature.
+XQA1 nb nb gnd gnd npn13G2 Nx=1 $ four instances a side average the area draw
+XQA2 nb nb gnd gnd npn13G2 Nx=1 $ as XQA1
+XQA3 nb nb gnd gnd npn13G2 Nx=1 $ as XQA1
+XQA4 nb nb gnd gnd npn13G2 Nx=1 $ as XQA1
+XQB1 pg nb eb gnd npn13G2 Nx=8 $ eight times the density of the A side
+XQB2 pg nb eb gnd npn13G2 Nx=8 $ as XQB1
+XQB3 pg nb eb gnd npn13G2 Nx=8 $ as XQB1
+XQB4 pg nb eb gnd npn13G2 Nx=8 $ as XQB1
+XR1 eb gnd gnd rppd w=0.5u l=1.58u b=0 $ the mixer load's length, so both carry the same share of contact resistance
+XMPA nb pg vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 58 uA
+XMPB pg pg vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMPA
+XCpg vcc pg cap_cmim w=10u l=10u $ slows the loop's PMOS gate against supply steps
+
+* start the loop
+* With no loop current the sense node sits low and XMPS injects into the A side. Once the loop runs,
+* XMPsen lifts the sense node to vcc and XMPS is off.
+XMPsen sense pg vcc vcc sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 25 uA once running
+XMNsen sense vcc gnd gnd sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1 uA pull-down, lost to XMPsen
+XMPS nb sense vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ kick current, off in operation
+
+* PTAT outputs
+* 312 uA into the mixer tail reference
+XMPtr vb_mix pg vcc vcc sg13_hv_pmos w=21.7u l=1u ng=2 as=3.69p ad=7.38p ps=24.4u pd=48.8u
 * 200 uA into the IF tail reference
-XMPif vb_if pw vcc vcc sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=5.44p ps=19.4u pd=38.7u
+XMPif vb_if pg vcc vcc sg13_hv_pmos w=13.9u l=1u ng=2 as=2.36p ad=4.73p ps=17.3u pd=34.6u
 * 100 uA into the follower sink reference
-XMPfol vg_fol pw vcc vcc sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMPfol vg_fol pg vcc vcc sg13_hv_pmos w=6.94u l=1u ng=1 as=2.36p ad=2.36p ps=14.6u pd=14.6u
+
+* DAC reference, a PTAT share and a VBE share, both over rppd
+* The step at the IF output is I_dac R_L A_IF A_fol. A_IF and A_fol are resistor ratios and R_L tracks rppd, so
+* I_dac must follow 1/rppd and stay flat with temperature, which a 28:72 mix of PTAT and VBE currents does.
+* The mix also takes out the IF chain's own rise of about 1.3% from -20 C to 85 C.
+XMPst x2 pg vcc vcc sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 29 uA through the diode stack
+XQD2 x2 x2 x1 gnd npn13G2 Nx=1
+XQD1 x1 x1 gnd gnd npn13G2 Nx=1
+XQV pv x2 ev gnd npn13G2 Nx=1 $ two VBE less one across XR2
+XR2 ev gnd gnd rppd w=0.5u l=54.2u b=0 $ 28 kohm, 27.6 uA
+XMPV pv pv vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPdv ref_dac pv vcc vcc sg13_hv_pmos w=2.3u l=1u ng=1 as=0.78p ad=0.78p ps=5.28u pd=5.28u $ 17.3 uA of the VBE branch
+XMPdp ref_dac pg vcc vcc sg13_hv_pmos w=0.46u l=1u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u $ 6.6 uA of PTAT current
+XCpv vcc pv cap_cmim w=10u l=10u
 
 * IF stage tail reference, 200 uA over 1.85 kohm
 XQif vb_if vb_if eif gnd npn13G2 Nx=1
