@@ -18,18 +18,25 @@ Xlo lo_p lo_n diff_source dbm=-300 freq=27e9
 Xload if_p if_n if_load
 
 * LO pair bases held 0.25 V either side of their level, the peak of a 0.5 V differential LO
-* A current source through the two 2 kohm base resistors adds nothing at DC but the offset.
-Ihold xdut.xcore.xmix.lbn xdut.xcore.xmix.lbp dc 62.5u
+* The source sits between the two bases, so their common mode stays at the base level.
+Vhold xdut.xcore.xmix_lbp xdut.xcore.xmix_lbn dc 0.5
 
 .option rshunt=1e9
 .control
 op
-let tail_vce = v(xdut.xcore.xmix.tail) - v(xdut.xcore.xmix.et)
-let lo_on_vce = v(xdut.xcore.xmix.ea) - v(xdut.xcore.xmix.tail)
-let lo_off_vce = v(xdut.xcore.xmix.eb) - v(xdut.xcore.xmix.tail)
+let tail_vce = v(xdut.xcore.xmix_tail) - v(xdut.xcore.xmix_et)
+let lo_on_vce = v(xdut.xcore.xmix_ea) - v(xdut.xcore.xmix_tail)
+let lo_off_vce = v(xdut.xcore.xmix_eb) - v(xdut.xcore.xmix_tail)
 let quad_vcb = v(xdut.mix_p) - v(rf_p)
-let lo_vbc = v(xdut.xcore.xmix.lbp) - v(xdut.xcore.xmix.ea)
-echo "tail_v = $&v(xdut.xcore.xmix.tail)"
+let lo_vbc = v(xdut.xcore.xmix_lbp) - v(xdut.xcore.xmix_ea)
+* A probe name that misses the extracted core's nets creates a floating node: stop unless the
+* held bases sit on the LO pair's base level.
+let held_cm = abs((v(xdut.xcore.xmix_lbp) + v(xdut.xcore.xmix_lbn)) / 2 - v(xdut.lo_bias))
+if held_cm gt 0.05
+  echo "error: the LO pair is not held"
+  quit 1
+end
+echo "tail_v = $&v(xdut.xcore.xmix_tail)"
 echo "tail_vce_v = $&tail_vce"
 echo "lo_on_vce_v = $&lo_on_vce"
 echo "lo_off_vce_v = $&lo_off_vce"

@@ -22,7 +22,7 @@ Rhold srn 0 1g
 
 * LO pair held switched: 100 uA through the two 2 kohm base resistors gives 0.4 V
 * A current source is used because it adds no noise and does not load the bases.
-Ihold xdut.xcore.xmix.lbn xdut.xcore.xmix.lbp dc 100u
+Ihold xdut.xcore.xmix_lbn xdut.xcore.xmix_lbp dc 100u
 
 Xdut rf_p rf_n lo_p lo_n if_p if_n iref d0 d1 d2 d3 d4 d5 cclk cswap cmp vcc vdd 0 ember_analog
 Xlo lo_p lo_n diff_source dbm=-300 freq=27e9
@@ -31,6 +31,16 @@ Xload if_p if_n if_load
 .noise v(if_p, if_n) Vrf lin 1 1e9 1e9
 .option rshunt=1e9
 .control
+* check that the hold current reaches the LO pair
+* The probes name nets of the extracted core. A name that misses creates a floating node and
+* leaves the pair unheld, so the run stops unless the bases sit 0.3 V apart.
+op
+let held = v(xdut.xcore.xmix_lbp) - v(xdut.xcore.xmix_lbn)
+echo "lo_hold_v = $&held"
+if held lt 0.3
+  echo "error: the LO pair is not held"
+  quit 1
+end
 run
 setplot noise1
 * source noise at the typical corner's 27 C, the only corner of this row

@@ -35,13 +35,13 @@ Xload if_p if_n if_load
 + v(xdut.mix_p) v(xdut.vb_if) v(xdut.vb_mix) v(xdut.xbias.eif) v(xdut.xbias.etr) v(xdut.xbias.eb)
 + v(xdut.xbias.nlob) v(xdut.xbias.pfix) v(xdut.xbias.nb) v(xdut.xbias.pg)
 + v(xdut.xbias.x1) v(xdut.xbias.x2) v(xdut.xbias.pv) v(xdut.xbias.ev) v(xdut.xcmp.emit) v(xdut.xcmp.pren) v(xdut.xcmp.prep)
-+ v(xdut.xcore.xif.ena) v(xdut.xcore.xif.enb) v(xdut.xcore.xif.epa) v(xdut.xcore.xif.epb) v(xdut.xcore.xif.et)
-+ v(xdut.xcore.xif.tail) v(xdut.xcore.xmix.e1a) v(xdut.xcore.xmix.e1b) v(xdut.xcore.xmix.e1c)
-+ v(xdut.xcore.xmix.e1d) v(xdut.xcore.xmix.e2a) v(xdut.xcore.xmix.e2b) v(xdut.xcore.xmix.e2c)
-+ v(xdut.xcore.xmix.e2d) v(xdut.xcore.xmix.e3a) v(xdut.xcore.xmix.e3b) v(xdut.xcore.xmix.e3c)
-+ v(xdut.xcore.xmix.e3d) v(xdut.xcore.xmix.e4a) v(xdut.xcore.xmix.e4b) v(xdut.xcore.xmix.e4c)
-+ v(xdut.xcore.xmix.e4d) v(xdut.xcore.xmix.ea) v(xdut.xcore.xmix.eb) v(xdut.xcore.xmix.et)
-+ v(xdut.xcore.xmix.tail) v(xdut.xlobuf.cn) v(xdut.xlobuf.cp) v(xdut.xlobuf.tail)
++ v(xdut.xcore.xif_ena) v(xdut.xcore.xif_enb) v(xdut.xcore.xif_epa) v(xdut.xcore.xif_epb) v(xdut.xcore.xif_et)
++ v(xdut.xcore.xif_tail) v(xdut.xcore.xmix_e1a) v(xdut.xcore.xmix_e1b) v(xdut.xcore.xmix_e1c)
++ v(xdut.xcore.xmix_e1d) v(xdut.xcore.xmix_e2a) v(xdut.xcore.xmix_e2b) v(xdut.xcore.xmix_e2c)
++ v(xdut.xcore.xmix_e2d) v(xdut.xcore.xmix_e3a) v(xdut.xcore.xmix_e3b) v(xdut.xcore.xmix_e3c)
++ v(xdut.xcore.xmix_e3d) v(xdut.xcore.xmix_e4a) v(xdut.xcore.xmix_e4b) v(xdut.xcore.xmix_e4c)
++ v(xdut.xcore.xmix_e4d) v(xdut.xcore.xmix_ea) v(xdut.xcore.xmix_eb) v(xdut.xcore.xmix_et)
++ v(xdut.xcore.xmix_tail) v(xdut.xlobuf.cn) v(xdut.xlobuf.cp) v(xdut.xlobuf.tail)
 .tran 1p 8n 0 1p
 .control
 run

@@ -22,10 +22,10 @@ XMPcmp ref_cmp pfix vcc vcc sg13_hv_pmos w=0.8u l=1u ng=1 as=0.27p ad=0.27p ps=2
 * 50 uA for the LO buffer sinks
 XMPlo vg_lo pfix vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* LO pair base level: VBE plus 0.61 V, so the tail node sits near 0.55 V
-* The 0.61 V is PTAT, so the tail keeps its VCE where the LO pair's VBE falls at 85 C.
+* LO pair base level: VBE plus 0.53 V, so the tail node sits near 0.5 V
+* The 0.53 V is PTAT, so the tail keeps its VCE where the LO pair's VBE falls at 85 C.
 XMPlob lo_bias pg vcc vcc sg13_hv_pmos w=6.9u l=1u ng=1 as=2.35p ad=2.35p ps=14.5u pd=14.5u $ 100 uA
-XRlob lo_bias nlob gnd rppd w=1u l=23.2u b=0
+XRlob lo_bias nlob gnd rppd w=1u l=20.2u b=0
 XQlob nlob nlob gnd gnd npn13G2 Nx=1
 XClob lo_bias gnd cap_cmim w=10u l=10u
 

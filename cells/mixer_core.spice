@@ -50,20 +50,12 @@ XCln lo_n lbn cap_cmim w=15u l=15u
 XRlbp lo_bias lbp gnd rppd w=0.5u l=3.58u b=0
 XRlbn lo_bias lbn gnd rppd w=0.5u l=3.58u b=0
 
-* LO pair, Nx=4 at 1 mA per Nx while it carries the whole tail
+* LO pair, Nx=4 at 1.25 mA per Nx while it carries the whole tail
 XQLp ea lbp tail gnd npn13G2 Nx=4
 XQLn eb lbn tail gnd npn13G2 Nx=4
 
-* 4 mA tail, 0.15 V of degeneration
+* 5 mA tail from the PTAT loop, 0.19 V of degeneration
 XQT tail vb_mix et gnd npn13G2 Nx=4
 XRT et gnd gnd rppd w=8u l=0.88u b=0
 
-* wire loads
-Cw1 mix_p gnd 15f
-Cw2 mix_n gnd 15f
-Cw3 ea gnd 8f
-Cw4 eb gnd 8f
-Cw5 tail gnd 5f
-Cw6 rf_p gnd 10f
-Cw7 rf_n gnd 10f
 .ends mixer_core
