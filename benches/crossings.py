@@ -228,6 +228,39 @@ def bench_of(figure):
     return figure.split(".", 1)[0]
 
 
+RUN_LINE = re.compile(r"^(\w+) (\S+): (.*)$")
+FIGURE = re.compile(r"^(\w+)=([-+0-9.eE]+)$")
+
+
+def read_log(path, bench):
+    """Return {row: {where: value}} from the per-run lines that signoff sim printed.
+
+    signoff leaves values.csv empty once any run of a row fails, so the runs that
+    did finish are read from these lines ('conversion ss_...: gain_db=13.2, ...').
+    """
+    table = {}
+    with open(path) as handle:
+        for line in handle:
+            match = RUN_LINE.match(line.strip())
+            if not match or match.group(1) != bench:
+                continue
+            items = [item.strip() for item in match.group(3).split(",")]
+            figures = [FIGURE.match(item) for item in items]
+            if not all(figures):
+                continue
+            for figure in figures:
+                value = float(figure.group(2))
+                if math.isfinite(value):
+                    table.setdefault(row_name(f"{bench}.{figure.group(1)}"), {})[match.group(2)] = value
+    return table
+
+
+def merge(results, found):
+    """Add {row: {where: value}} to results, the new values replacing the old ones."""
+    for row, by_corner in found.items():
+        results.setdefault(row, {}).update(by_corner)
+
+
 def figure_values(results, benches):
     """Return {figure: {corner: value}} for the budget's figures of these benches."""
     return {
@@ -336,6 +369,7 @@ def run_bench(bench, corner_names, jobs, out):
         results = read_values(values_path)
     except (OSError, ValueError) as error:
         say(f"{bench}: no figures read: {error}")
+    merge(results, read_log(log_path, bench))
     say(f"{bench}: exit {status} after {wall:.0f} s, log in {os.path.relpath(log_path, ROOT)}")
     return status, run_seconds(folder, bench), results
 
@@ -349,6 +383,8 @@ def parse_arguments(argv):
     parser.add_argument("--out", default=OUT, help=f"results folder (default {OUT})")
     parser.add_argument("--strict", action="store_true", help="exit non-zero on a budget miss too")
     parser.add_argument("--list", action="store_true", help="print the corner names and stop")
+    parser.add_argument("--keep", metavar="DIR",
+                        help="start from the figures that an earlier run left in DIR; this run's corners replace theirs")
     return parser.parse_args(argv)
 
 
@@ -370,11 +406,27 @@ def main(argv=None):
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
 
-    # run each bench at the selected corners
+    # take the figures of an earlier run first
     results, statuses, times = {}, {}, {}
-    for bench in benches:
-        statuses[bench], times[bench], found = run_bench(bench, corner_names, arguments.jobs, out)
-        results.update(found)
+    run_benches, run_corners = list(benches), list(corner_names)
+    if arguments.keep:
+        for bench in BENCHES:
+            values_path = ROOT / arguments.keep / bench / "spec" / "values.csv"
+            if not values_path.is_file():
+                continue
+            say(f"{bench}: figures kept from {os.path.relpath(values_path, ROOT)}")
+            merge(results, read_values(values_path))
+            log_path = ROOT / arguments.keep / f"{bench}.log"
+            if log_path.is_file():
+                merge(results, read_log(log_path, bench))
+            if bench not in benches:
+                benches.append(bench)
+        corner_names = all_corners
+
+    # run each bench at the selected corners
+    for bench in run_benches:
+        statuses[bench], times[bench], found = run_bench(bench, run_corners, arguments.jobs, out)
+        merge(results, found)
 
     # worst of each figure
     values = figure_values(results, benches)
@@ -384,7 +436,7 @@ def main(argv=None):
         say(f"{figure}: {shown}, budget {budget}: {status}")
 
     # run times, for the cost of the whole table
-    for bench in benches:
+    for bench in times:
         seconds = times[bench]
         if not seconds:
             say(f"{bench}: no run folder, exit {statuses[bench]}")

@@ -28,7 +28,8 @@ Xrf rf_p rf_n diff_source dbm=-30 freq=28e9
 Xlo lo_p lo_n diff_source dbm=0 freq=27e9
 Xload if_p if_n if_load
 
-.option method=gear reltol=1e-4 klu rshunt=1e9
+* default sparse solver: with KLU the operating point failed at 85 C, 2.625 V with bcs resistors and wcs HBTs
+.option method=gear reltol=1e-4 rshunt=1e9
 
 * collector and emitter of every npn13G2; vce.py fails on a device whose nodes are not saved
 .save v(if_n) v(if_p) v(iref) v(vcc) v(xdut.ifa_n) v(xdut.ifa_p) v(xdut.lob_n) v(xdut.lob_p) v(xdut.mix_n)

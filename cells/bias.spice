@@ -57,6 +57,10 @@ XR1 eb gnd gnd rppd w=0.5u l=1.58u b=0 $ the mixer load's length, so both carry 
 XMPA nb pg vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 58 uA
 XMPB pg pg vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMPA
 XCpg vcc pg cap_cmim w=10u l=10u $ slows the loop's PMOS gate against supply steps
+* start the operating point in the running state
+* Without it, gmin stepping at 85 C with bcs HBTs drove the reference diode's self-heating into a failed
+* operating point.
+.nodeset v(nb)=0.7 v(pg)=0.8 v(eb)=0.06
 
 * start the loop
 * With no loop current the sense node sits low and XMPS injects into the A side. Once the loop runs,

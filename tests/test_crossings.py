@@ -140,3 +140,30 @@ def test_power_is_printed_but_not_gated(tmp_path):
     lines = {line[0]: line for line in crossings.summary(values, ["ff_rb_cb_hb_hv_hot"])}
     assert lines["conversion.power_mw"][1:3] == (61.5, "ff_rb_cb_hb_hv_hot")
     assert not lines["conversion.power_mw"][4].startswith("miss")
+
+
+def test_rerun_replaces_only_its_corners():
+    results = {"dac_range_mv": {"a": 60.0, "b": 70.0}}
+    crossings.merge(results, {"dac_range_mv": {"b": 65.0}, "dac_lsb_mv": {"b": 2.1}})
+    assert results == {"dac_range_mv": {"a": 60.0, "b": 65.0}, "dac_lsb_mv": {"b": 2.1}}
+
+
+def test_log_lines_give_the_runs_that_finished(tmp_path):
+    log = tmp_path / "conversion.log"
+    log.write_text(
+        "conversion ss_a: pcc=50.3, power_mw=50.3, gain_db=13.15\n"
+        "conversion ff_b: ngspice: Error: Transient op failed, timestep = 1.25e-22: trouble\n"
+        "conversion tt_c: power_mw=41.0, gain_db=16.2\n"
+        "dac ss_a: range_mv=63.0\n"
+        "row conversion_gain_db, not measured: 1 of 3 runs gave no value\n"
+    )
+    table = crossings.read_log(log, "conversion")
+    assert table["conversion_gain_db"] == {"ss_a": 13.15, "tt_c": 16.2}
+    assert table["conversion_power_mw"] == {"ss_a": 50.3, "tt_c": 41.0}
+    assert "dac_range_mv" not in table
+
+
+def test_garbled_log_line_gives_no_figure(tmp_path):
+    log = tmp_path / "dac.log"
+    log.write_text("dac ss_a: range_mv=6x3, lsb_mv=2.1\n")
+    assert crossings.read_log(log, "dac") == {}
