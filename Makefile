@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build chip test pytest signoff mismatch trim-noise clean
+.PHONY: all build chip test pytest signoff mismatch trim-noise clean layout
 
 all: build
 
@@ -18,13 +18,19 @@ build/trim_sar.vvp: rtl/trim_sar.sv
 chip: build
 	signoff sim signoff/ember_mixer.toml chip --corner tt
 
+# drawn core, from the sizes in cells/mixer_core.spice and cells/if_stage.spice
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
 # project tests, then sign-off on every configuration
-test: build pytest signoff
+test: build layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -37,6 +43,16 @@ mismatch: build
 # trim residual with noisy comparator decisions (second review, case 1)
 trim-noise:
 	$(PYTHON) model/trim_search.py
+
+# short benches at the 96 process crossings, outside CI (CROSSINGS_JOBS cores, default 6)
+.PHONY: crossings
+crossings: build
+	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
+
+# long benches and conversion at tt, chosen solver against gear, reltol 1e-4 and 1 ps (about 35 minutes on 2 cores)
+.PHONY: solver-check
+solver-check: build
+	$(PYTHON) benches/solver_check.py
 
 clean:
 	rm -rf build

@@ -17,9 +17,11 @@ Xrf rf_p rf_n diff_source dbm=-30 freq=28e9
 Xlo lo_p lo_n diff_source dbm=0 freq=27e9
 Xload if_p if_n if_load
 
-.option method=gear reltol=1e-4 klu rshunt=1e9
+* trapezoidal steps of at most 3 ps, checked against gear, reltol 1e-4 and 1 ps
+* default sparse solver: with KLU the operating point failed at 85 C, 2.625 V with bcs resistors
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(if_p) v(if_n) v(vcc) v(vdd) i(Vcc) i(Vlogic)
-.tran 1p 5n 0 1p
+.tran 3p 5n 0 3p
 .control
 run
 let pcc_inst = -(v(vcc)*i(Vcc) + v(vdd)*i(Vlogic))*1000

@@ -24,7 +24,7 @@ Rlop slo_p lo_p 20
 Rlon slo_n lo_n 20
 
 * trap with a 3 ps step: within 0.04 dB of gear at 1 ps on this deck at all three corners
-.option method=trap reltol=1e-3 klu rshunt=1e9
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(if_p) v(if_n)
 .tran 3p 5n 0 3p
 .control

@@ -18,9 +18,11 @@ Xrf rf_p rf_n diff_source dbm=-40 freq=27.5e9 dbm2=-40 freq2=31e9
 Xlo lo_p lo_n diff_source dbm=0 freq=27e9
 Xload if_p if_n if_load
 
-.option method=gear reltol=1e-4 klu rshunt=1e9
+* trapezoidal steps of at most 3 ps, checked against gear, reltol 1e-4 and 1 ps
+* default sparse solver: with KLU the operating point failed at 85 C, 2.625 V with bcs resistors
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(if_p) v(if_n)
-.tran 1p 5n 0 1p
+.tran 3p 5n 0 3p
 .control
 run
 set wr_singlescale

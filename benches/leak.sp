@@ -18,9 +18,12 @@ Xrf rf_p rf_n diff_source dbm=-300 freq=28e9
 Xlo lo_p lo_n diff_source dbm=0 freq=27e9
 Xload if_p if_n if_load
 
-.option method=gear reltol=1e-4 klu rshunt=1e9
+* trapezoidal steps of at most 2 ps
+* At 3 ps the 27 GHz level read 0.5 dB under gear at 1 ps, at 2 ps 0.13 dB.
+* default sparse solver: with KLU the operating point failed at 85 C, 2.625 V with bcs resistors
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(if_p) v(if_n)
-.tran 1p 5n 0 1p
+.tran 2p 5n 0 2p
 .control
 run
 set wr_singlescale

@@ -1,9 +1,10 @@
 * Production tester model
 
 * clock, reset and search enable through 50 ohm with 50 ps edges
-* The clock stops low after the search, as the tester procedure requires.
+* The clock stops low after the search, as the tester procedure requires. trim_done rises 0.3 ns after
+* the edge at 61 ns and the clock falls at 63 ns, so the hand-over follows that fall at once.
 .subckt tester clk rst_n trim_en code0 code1 code2 code3 code4 code5
-+ trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 params: clk_stop=63.5n write=64n release=65n
++ trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 params: clk_stop=63.2n write=63.5n release=64.6n
 Vpulse pulse 0 pulse(0 1 5n 50p 50p 1.95n 4n)
 Bclk sclk 0 V = vlogic * v(pulse) * (time < clk_stop ? 1 : 0)
 Rclk sclk clk 50

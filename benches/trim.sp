@@ -19,11 +19,48 @@ Xload if_p if_n if_load
 Xtester clk rst_n trim_en code0 code1 code2 code3 code4 code5
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 tester
 
-.option method=gear reltol=1e-4 klu rshunt=1e9
+* trapezoidal steps of at most 3 ps, checked against gear, reltol 1e-4 and 1 ps by make solver-check
+* At 4 ps the offsets stayed within 0.03 mV at tt, but the run stopped at 0.11 ns at fast with
+* 'timestep too small' in the iref diode.
+* default sparse solver: with KLU the operating point failed at 85 C, 2.625 V with bcs resistors
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(if_p) v(if_n) v(trim_done) v(trim_sat) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_code5)
-.tran 1p 68n 0 1p
+.tran 3p 66.5n 0 3p
 .control
+* keep the usual truncation tolerance
+* ngspice lowers trtol from 7 to 1 in any deck with XSPICE instances. At 1, the LO's edges
+* forced steps near 2 ps and 30% of the time points were rejected.
+set xtrtol=7
+
+* run the transient in stages so the log shows where it is
+* A stage resumes only when the one before reached its end, since resume after a failed
+* transient starts a new one from the operating point.
+echo "progress: LO on, offset before the search at 3 ns to 4 ns, first clock edge at 5 ns"
+stop when time > 5n
 run
+let reached = time[length(time) - 1]
+if reached gt 4.9e-9
+  echo "progress: pass A of the search, 5 ns to 33 ns"
+  delete all
+  stop when time > 33n
+  resume
+end
+let reached = time[length(time) - 1]
+if reached gt 32.9e-9
+  echo "progress: pass B of the search, 33 ns to 61 ns"
+  delete all
+  stop when time > 61.5n
+  resume
+end
+let reached = time[length(time) - 1]
+if reached gt 61.4e-9
+  echo "progress: hand-over, offset after the search from 65.5 ns"
+  delete all
+  resume
+end
+echo "progress: transient done, reading the search result"
+
+* read the result before the hand-over
 meas tran done find v(trim_done) at=63n
 meas tran sat find v(trim_sat) at=63n
 let code = 0

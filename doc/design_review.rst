@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked through by hand,
 fixed in the plan, and is now covered by a bench or a make target. A second
 review of the plan added case S1. Figures quoted here name the run that made
-them; all come from schematic simulations, since the core is not drawn yet.
+them and say whether they come from the schematic or from the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +22,10 @@ them; all come from schematic simulations, since the core is not drawn yet.
        with temperature and the HBT corner (1.71 mV at fast, 85 °C; 2.53 mV
        at slow, -20 °C).
      - high
-     - A Widlar branch of iref (VBE difference over rppd) biases the IF
-       stage and the followers, so their re tracks rppd and the IF gain is a
-       resistor ratio. The DAC unit was scaled to the measured gain (5.9 uA
-       for a 2.2 mV step). The range is measured from the zero-current point.
+     - A Widlar branch of iref (VBE difference over rppd) biased the IF
+       stage and the followers in the first cut. It did not hold at the
+       process crossings and was replaced by the PTAT loop of X1 and the DAC
+       reference of X2. The range is measured from the zero-current point.
      - dac bench at every corner at -20 °C and 85 °C (rows trim_range,
        trim_lsb, trim_monotonic).
    * - R2
@@ -61,11 +62,10 @@ them; all come from schematic simulations, since the core is not drawn yet.
    * - R5
      - The long whole-circuit runs could push CI to 35 to 45 minutes.
      - high
-     - KLU, a 1 ps maximum step and saved nodes only in every transient deck.
-       The vce bench is short and has no search.
-     - CPU time of the chip run at typical and the wall time of the whole
-       sign-off run, in the README. The 5-minute target per long run is not
-       met (see README).
+     - Saved nodes only in every transient deck, and a vce bench that is
+       short and has no search. The first cut's KLU and 1 ps step were
+       replaced under X3.
+     - CPU time of the long runs and of the whole CI in the README (X3).
    * - R6
      - At slow the tail followed the LO peak up and kept only 20 mV; at fast
        an iref-derived LO level left the LO pair 0.34 V at the LO peak.
@@ -114,13 +114,106 @@ them; all come from schematic simulations, since the core is not drawn yet.
      - noise bench (out_noise_nv), comparator bench (noise_uv) and
        ``make trim-noise``. Still open, and listed in signoff/pending.
 
+Review of the first-cut circuit
+-------------------------------
+
+The first-cut circuit was read as a design review would (netlists, the
+chip bench's waveform, run results), short benches were run at eight process
+crossings, and ``make chip`` was timed on a fresh clone. Every failing case
+in this table is from the schematic of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - X1
+     - Conversion gain 10.2 dB with tt MOS, resistors and capacitors bcs,
+       HBT wcs, 2.375 V, 85 °C (limit 12 dB). The mixer stage fell from 2.20
+       to 1.56, the IF stage from 2.01 to 1.82.
+     - high
+     - A PTAT loop in bias (V_T ln 8 over rppd, with a start-up device)
+       feeds the mixer tail, the IF stage tail and the follower sinks, so
+       the quad's Gm R_L and the IF stage's re track rppd and temperature.
+       The IF stage transistors are Nx = 2 at half the current density,
+       which took most of the HBT corner out of its gain, and its emitter
+       resistors have the loads' length. The mixer tail rose from 4 mA to
+       5 mA. The RF base level and the LO pair's base level are PTAT drops,
+       so the quad and the tail keep their headroom at 85 °C.
+     - ``make crossings`` (conversion, lo_peak, vce) and rows bias_startup
+       and bias_loop_overshoot. At all 96 crossings the gain is 13.15 dB to 17.6 dB (worst ss, resistors and capacitors bcs, HBT wcs, 2.375 V, 85 °C) and the tail keeps at least 0.42 V at the LO peak (doc/crossings.md, extracted core). Without its start-up device the loop stayed off after a supply ramp at slow (99.9% error), with it the error is under 0.001% at tt, slow and fast. Met.
+   * - X2
+     - Trim range 52.5 mV with resistors and capacitors bcs, HBT wcs at
+       85 °C; largest step 2.67 mV with resistors and capacitors wcs, HBT
+       bcs, 2.625 V, -20 °C. The step spread was 1.55 against the 1.31 that
+       6 bits allow.
+     - high
+     - The DAC reference is a PTAT current and a VBE current, both over
+       rppd, mixed 28:72 so that it follows 1/rppd and is flat with
+       temperature, and the IF gain after the DAC is a resistor ratio.
+     - ``make crossings`` (dac). At all 96 crossings the range is 62.6 mV to 74.3 mV (worst ss, resistors wcs, capacitors bcs, HBT wcs, 2.375 V, -20 °C), the largest step at most 2.42 mV (ff, bcs, 2.625 V, -20 °C), and the smallest step 1.87 mV (doc/crossings.md). Met, with 0.6 mV and 0.03 mV of margin to the budget.
+   * - X3
+     - One chip run cost 1,566 CPU-s at tt, CI 465 CPU-minutes.
+     - high
+     - The profile (doc/run_time.rst) showed the cost spread evenly over the
+       LO, with steps near 2 ps because ngspice lowers the truncation
+       tolerance to 1 in any deck with XSPICE instances. The long decks run
+       the trapezoidal method at reltol 1e-3 with a 3 ps step and
+       ``set xtrtol=7``, on a shorter timeline (69.5 ns for chip, 66.5 ns for
+       trim).
+     - ``make solver-check`` and the CPU table in the README. One chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s, each run alone on the final circuit (runs build/lead/chipnk and build/lead/trimnk of 2026-12-20). SOLVER_STATUS
+   * - X4
+     - The noise bench added 3.01 dB for the image on top of pi^2/4 and
+       printed 11.3 dB.
+     - low
+     - The SSB estimate is the static noise factor times pi^2/4 alone,
+       because with the LO pair held switched the white output noise already
+       holds the source noise folded from every band.
+     - noise bench (row noise_figure, stretch). 7.89 dB at tt on the extracted core (signoff sim of the noise bench, run build/lead/ex1 of 2026-12-20). Met.
+   * - X5
+     - The locked slow corner runs at 2.375 V, so the high supply's VCE was
+       not judged. ss with wcs at 2.625 V and -20 °C gave 1.395 V.
+     - medium
+     - The crossings run both supplies against a 1.45 V budget.
+     - ``make crossings`` (vce). 1.409 V worst at all 96 crossings (ff, resistors wcs, capacitors bcs, HBT wcs, 2.625 V, -20 °C). Met.
+   * - X6
+     - Interdigitated LO pair pieces would not match the schematic's
+       Nx = 4 in LVS, HBT dummies stall the self-heating model at cold, and a
+       fault patched into the drawn tail would not reach the extraction.
+     - medium
+     - layout/core.py places the LO pair's Nx = 4 devices mirrored side by
+       side, the quad as a cross-quad of its sixteen instances, and draws no
+       HBT dummies. Only rppd dummies flank the loads. The tail-current fault
+       is planned in bias, which stays schematic.
+     - ``signoff run signoff/ember_core.toml``: DRC clean, LVS match, the
+       quad_uncrossed layout fault caught by lvs. See the README for the CI run.
+
+
 Results of the make targets
 ---------------------------
 
 ``make mismatch`` ran 200 samples of the offset_dc bench at tt with the LO at
-rest and code 32 (schematic). The signed offset ranged from -32.2 mV to
-+53.3 mV with a sigma of 16.5 mV, larger than the 13 mV of the plan. The trim
-range of about 69 mV a side is 4.2 sigma.
+rest and code 32, on the extracted core with the other blocks as schematics,
+on 2026-12-20 after the bias change of X1 (run build/mismatch). The signed
+offset ranged from -50.1 mV to +55.2 mV with a sigma of 19.1 mV. The first cut
+gave 16.5 mV. The offset at the IF grows with the gain after the quad, and the
+typical gain rose from 14.5 dB to 16.2 dB (schematic) to hold 12.5 dB at the
+crossings. The smallest trim range at the crossings, 62.6 mV a side, is
+3.3 sigma, where the plan had 4.6 sigma. About 0.1% of parts would need more
+range than the DAC has, and the capture range of the search (the next review
+item) narrows it further. This is recorded here as a yield risk, with no row
+of the specification on it.
+
+The trim bench ran once with 5 fixed-seed mismatch samples at the crossing
+with the largest step (ff, resistors, capacitors and HBTs bcs, 2.625 V,
+-20 °C, largest step 2.42 mV), on 2026-12-20 (run build/lead/trim_cross,
+extracted core). Every search finished without trim_sat, with codes from 14
+to 41. The offset before the search was 3.5 mV to 40.6 mV and after the
+hand-over 0.31 mV to 2.02 mV, within the 4 mV limit.
 
 ``make trim-noise`` runs model/trim_search.py, a model of the two-pass search
 with a Gaussian error on each decision, over 200,000 offsets a case. The noise

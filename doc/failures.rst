@@ -64,3 +64,71 @@ Logic co-simulation cannot restart
    d_cosim refuses a second transient in the same ngspice session (the
    compiled Icarus image has already run), so a search cannot be repeated
    with alterparam and reset. Each trim and chip run is one transient.
+
+Gain and trim step lost at the process crossings
+   With the first-cut bias, conversion gain fell to 10.2 dB with tt MOS,
+   resistors and capacitors bcs, HBT wcs, 2.375 V and 85 °C, and the trim
+   range to 52.5 mV there (schematic, short benches). The mixer tail was a
+   fixed current, so the quad's Gm R_L moved with the resistor corner and
+   fell with temperature as I/V_T, and the Widlar branch's current did not
+   track rppd. A PTAT loop (V_T ln 8 over rppd) now feeds the quad, the IF
+   stage and the followers, and the DAC reference is a PTAT and VBE mix over
+   rppd. The IF stage emitter resistors now have the loads' length, so both
+   carry the same share of contact resistance, and its transistors are
+   Nx = 2 at half the current density, which removed most of the HBT
+   corner from its gain. The tail rose from 4 mA to 5 mA. At the 32 process
+   crossings of ss and ff with resistors and capacitors together, the gain
+   is 13.2 dB to 17.6 dB and the trim range 62.6 mV to 72.7 mV (extracted
+   core, run build/lead/cross1 of 2026-12-20).
+
+PTAT loop with stacked diodes saturated
+   The first PTAT loop had a diode above each side to keep the B device's
+   VCE low. The hv PMOS needs about 1.6 V of gate drive at 58 uA, so the
+   diode left the B device at 0.08 V to 0.16 V VCE at 85 °C, saturated.
+   Without the diodes its VCE is 0.5 V to 1.2 V, and the B side stays under
+   1.5 V at the high supply.
+
+LO pair headroom at the LO peak read at half the stated peak
+   The lo_peak bench drove 62.5 uA through the two 2 kohm LO base resistors
+   in series, which holds the bases 0.25 V apart, not at the 0.5 V peak that
+   its rows state. A voltage source between the bases now holds exactly
+   0.5 V. With the true peak the LO pair kept only 0.32 V at slow, 85 °C, so
+   the LO pair's base level was lowered from VBE + 0.61 V to VBE + 0.53 V.
+
+Benches that probed the core through ember_analog broke on the extraction
+   Once ember_core was simulated as its extraction, the lo_peak, vce and
+   noise decks named nets inside it by their schematic paths
+   (xdut.xcore.xmix.tail). Those names do not exist in the flat extracted
+   netlist, so lo_peak and vce stopped with an error, and the noise bench's
+   hold current went to two new floating nodes and printed 86.7 dB. The
+   decks now use the extracted names (xdut.xcore.xmix_tail, labelled in the
+   layout), and lo_peak and noise stop with an error unless the LO pair is
+   really held.
+
+Core layout against DRC and LVS
+   The first drawings failed in five ways. The IF pair, re-sized to Nx = 2,
+   kept the quad's pitch, so neighbouring devices overlapped (ContBar and
+   nSD-block errors, and an LVS short of mix_p, ifa_p and gnd to the
+   substrate); each device row is now spaced by its own ring. Metal2 pads
+   on the base and collector strips sat 0.16 um from the emitter's Metal2
+   (M2.b needs 0.21 um), so the pads now reach away from the emitter. Guard
+   rings 0.6 um apart failed pSD.b, so rings are either shared or at least
+   0.8 um apart, and rppd side by side either merge or sit 0.82 um apart
+   (pSD, EXTBlock and SalBlock spacing). Short Metal2 stubs between pads
+   left 0.1 um notches (M2.c1), so stubs are now pad width. Full-width row
+   busses coupled rf_p to rf_n by 10 fF and mix_p to mix_n by 11 fF, and were
+   cut to the span their taps need (2.2 fF and 4.4 fF). LVS also refused the
+   schematic while it held the estimated wire loads, which were removed
+   once the core was drawn.
+
+Operating point failed at 85 °C with the high supply and bcs resistors
+   The first run over the 96 crossings lost 14 runs to a failed operating
+   point, all at 85 °C, 2.625 V and bcs resistors: conversion and flatness
+   with bcs HBTs, dac and vce with wcs HBTs. In the first case the reference
+   diode's self-heating term blew up during gmin stepping, so the PTAT loop's
+   nodes now carry a .nodeset inside bias. With it the conversion and
+   flatness decks then failed where the HBTs were wcs instead, and in every
+   case the failure came from KLU: the same decks with ngspice's default
+   sparse solver converged at all six corners, with the same figures where
+   both converged and about the same run time. The short transient decks
+   and the dac and vce decks now use the default solver.

@@ -97,22 +97,44 @@ all the set-up on a fresh machine:
 is signed off. While the items in signoff/pending stand, the verdict is
 `SIGNOFF OPEN`.
 
+`make layout` draws the core (the mixer core and the first IF stage) with
+layout/core.py and writes build/gds/ember_core.gds, which is never committed.
+It reads every device size from cells/mixer_core.spice and cells/if_stage.spice,
+so after a re-size you only rerun it. `make test` draws it before the sign-off,
+and signoff/ember_core.toml checks its DRC, LVS and extraction and holds the
+core bench (benches/core.sp) to its row. Every bench of the macro simulates the
+extracted core. doc/core_layout.png is drawn from the GDS by
+`python3 doc/plot_layout.py`.
+
+![ember_core layout](doc/core_layout.png)
+
 Other targets: `make mismatch` runs 200 fixed-seed mismatch samples of the
 untrimmed DC offset, and `make trim-noise` runs the model of the search with
 noisy decisions. Their results are recorded in doc/design_review.rst.
+
+`make crossings` runs the seven short benches (conversion, flatness, dac,
+vce, lo_peak, comparator, offset_dc) once at each of the 96 process
+crossings and writes the worst of every figure, its corner and its budget to
+build/crossings/table.md. The whole table takes about 9 CPU-hours, so it is
+not part of CI. `CROSSINGS_JOBS` sets the simulations run at once (default
+6), and you can rerun a few cases in minutes, for example
+`make crossings CROSSINGS_ARGS="--benches dac --corners 'ff_rw_*_cold' --out build/crossings/rerun"`.
+A run that leaves no figure makes the target fail. Budget misses fail it only
+with `--strict`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, lo_buffer, mixer_core, if_stage, ember_core (mixer_core and if_stage, the cell to be drawn), if_follower, trim_dac, comparator, level_up, level_down |
+| cells/ | one SPICE subcircuit a block: bias, lo_buffer, mixer_core, if_stage, ember_core (mixer_core and if_stage, the drawn cell), if_follower, trim_dac, comparator, level_up, level_down |
+| layout/ | core.py, which draws ember_core with the kit's cells and PCells |
 | top/ | ember_analog (analog blocks and level shifters), trim_logic (the d_cosim bridge to the logic), ember_mixer (the macro) |
 | rtl/ | trim_sar.sv, the two-pass search and mission-mode mux |
 | benches/ | ngspice decks, the bench fixtures and tester model, and the measurement scripts that signoff runs after them |
 | model/ | trim_search.py, the search with noisy decisions |
-| signoff/ | ember_mixer.toml with the locked limits it includes, and pending, the list of what is not met or not built |
-| tests/ | pytest tests of the measurement scripts and the model |
-| doc/ | design_review.rst, failures.rst |
+| signoff/ | ember_mixer.toml and ember_core.toml with the locked limits they include, and pending, the list of what is not met or not built |
+| tests/ | pytest tests of the measurement scripts and the model; faults/ holds the planted faults |
+| doc/ | design_review.rst, failures.rst, core_layout.png and its script plot_layout.py |
 
 ## Trim sequence
 
