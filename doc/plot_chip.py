@@ -18,7 +18,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="chip.txt of a chip bench run")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--title", default="chip bench at tt (schematic)")
+    parser.add_argument("--title", default="chip bench at tt (extracted core)")
     args = parser.parse_args(argv)
 
     names, data = read_table(args.data)
@@ -27,7 +27,7 @@ def main(argv=None):
 
     figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
     axis.plot(t, vif, linewidth=0.5)
-    for start, stop, label, height in ((5, 61, "search", 0.92), (61, 68, "hand-over", 0.04), (68, 73, "RF on", 0.92)):
+    for start, stop, label, height in ((5, 61, "search", 0.92), (61, 66.5, "hand-over", 0.04), (66.5, 69.5, "RF on", 0.92)):
         axis.axvspan(start, stop, alpha=0.08, color="grey" if label != "search" else "tab:blue")
         axis.text((start + stop) / 2, height, label, ha="center", transform=axis.get_xaxis_transform(), fontsize=8)
     axis.set_xlabel("time (ns)")

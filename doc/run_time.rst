@@ -136,8 +136,8 @@ Trapezoidal ringing was looked for in the first 15 ns of the chip deck at tt,
 on the clock, the level shifter outputs and internal nodes, the latch nodes,
 the decision, the DAC cascode nodes, the mixer loads and the IF pins. No node
 showed four or more successive point-to-point reversals above 1 mV, and the
-largest difference from gear at 1 ps off the switching edges was 0.5 mV at the
-IF pins.
+IF pins stayed within 0.53 mV of gear at 1 ps at every point. That check ran
+with the lean level_up described at the end, before the cell was put back.
 
 Checking the settings
 ---------------------
@@ -153,7 +153,108 @@ in the gear chip run. ``--compare-only`` reads the runs of an earlier check.
 CPU time
 --------
 
-RESULTS
+The figures are ngspice's user CPU time from ``/usr/bin/time`` on this 8-core
+machine, while two other workers kept 6 to 9 cores busy, so they scatter by
+about 10% between repeats. The circuit is the one of 20 December 2026 with the
+PTAT bias and the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Alone
+     - Two at once
+     - Before
+   * - chip, tt
+     - 274 s
+     - 258 s
+     - 1,566 s (gear, reltol 1e-4, 1 ps, 73 ns)
+   * - trim, tt
+     - 262 s
+     - 255 s
+     - 1,400 s to 1,700 s (CI, eight runs at once)
+   * - chip, slow
+     - SLOWCHIP
+     -
+     -
+   * - chip, fast
+     - 348 s
+     -
+     -
+   * - trim, slow and fast, two samples each
+     -
+     - 348 s a run (1,394 s for four)
+     -
+
+At tt the chip run now takes 23,453 time points with none rejected and
+116,493 Newton iterations (5.0 a point), against 50,412 points and 226,428
+iterations with trtol at 1.
+
+The table counts CI's ``signoff run signoff/ember_mixer.toml`` bench by bench,
+each at every corner and temperature end its rows ask for. Short benches were
+timed once at tt and counted at that cost at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-s a run
+     - CPU-s
+   * - trim
+     - 15 (5 at tt, 10 at slow and fast)
+     - 262 and 348
+     - 4,790
+   * - chip
+     - 3
+     - 274, SLOWCHIP and 348
+     - CHIPTOTAL
+   * - leak
+     - 15
+     - 35
+     - 525
+   * - vce
+     - 6
+     - 80
+     - 480
+   * - dac
+     - 6
+     - 58
+     - 348
+   * - flatness
+     - 6
+     - 20
+     - 120
+   * - comparator
+     - 6
+     - 12
+     - 74
+   * - conversion
+     - 3
+     - 23
+     - 69
+   * - bias_loop
+     - 6
+     - 7
+     - 40
+   * - lo_peak
+     - 6
+     - 4
+     - 24
+   * - noise
+     - 1
+     - 4
+     - 4
+   * - Total
+     - 73
+     -
+     - TOTAL (MINUTES CPU-minutes)
+
+The core bench of signoff/ember_core.toml took 9 s at tt. DRC, LVS and
+extraction of the core, ``make layout``, pytest and the package install were
+not timed. Every long run is under 360 CPU-s, the slow and fast ones by little,
+and the total leaves about REMAIN CPU-minutes of the 180 for those items and
+for the model, flow and fault benches still to come.
 
 What was tried and not kept
 ---------------------------

@@ -27,37 +27,46 @@ the code is a pin.
 
 ## Results
 
-Every figure below comes from the second clean-clone CI run of 2026-12-20
-(`bash .ci/run`, which runs `signoff run signoff/ember_mixer.toml`), simulated on
-the schematic with estimated wire loads. Nothing is extracted yet. Each row holds
-at tt, slow and fast; rows marked with both temperature ends also ran at -20 °C
-and 85 °C at each corner, and rows with samples ran five fixed-seed mismatch
-samples a corner.
+Every figure below comes from the clean-clone CI run of 2026-12-20 at commit
+7bcfa73 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
+signoff/ember_core.toml and signoff/ember_mixer.toml). The core (mixer core and
+first IF stage) is simulated as its layout extraction, capacitance only. Every
+other block is its schematic. signoff's table words every ember_mixer row "met
+on the schematic" because the configuration is of kind models, and its notes
+list the blocks simulated from their netlists, which exclude ember_core. Each
+row holds at tt, slow and fast. Rows marked with both temperature ends also ran
+at -20 °C and 85 °C at each corner, and rows with samples ran five fixed-seed
+mismatch samples a corner.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| conversion_gain | at least 12 dB | 13.68 dB | fast | 13.68 to 14.72 dB |
-| if_flatness (both ends) | at most 3 dB | 1.14 dB | slow, 85 °C | 0.69 to 1.14 dB |
-| lo_feedthrough (samples) | at most -30 dBm | -40.1 dBm | fast, sample 1 | -76.0 to -40.1 dBm |
-| power | at most 60 mW | 42.5 mW | tt | |
-| trim_offset (samples) | at most 4 mV | 2.35 mV | fast, sample 1 | 0.08 to 2.35 mV |
-| offset_before_trim (samples, reported) | none | 17.7 mV | fast, sample 2 | 0.09 to 17.7 mV |
-| trim_range (both ends) | at least 60 mV | 63.3 mV | fast, 85 °C | 63.3 to 68.9 mV |
-| trim_lsb (both ends) | at most 2.5 mV | 2.23 mV | tt, -20 °C | 2.04 to 2.23 mV |
-| trim_monotonic (both ends) | at least 0 mV | 1.92 mV | fast, 85 °C | 1.92 to 2.06 mV |
-| function_tt | at least 12 dB | 14.51 dB | tt | |
-| function | at least 12 dB | 13.67 dB | fast | 13.67 to 14.71 dB |
-| vce_max (both ends) | at most 1.5 V | 1.381 V | slow, -20 °C | 1.268 to 1.381 V |
-| noise_figure (stretch, an estimate from .noise) | at most 14 dB | 11.3 dB | tt | |
+| conversion_gain | at least 12 dB | 14.20 dB | slow | 14.20 to 16.92 dB |
+| if_flatness (both ends) | at most 3 dB | 1.47 dB | slow, 85 °C | 0.90 to 1.47 dB |
+| lo_feedthrough (samples) | at most -30 dBm | -35.0 dBm | fast, sample 4 | -60.0 to -35.0 dBm |
+| power | at most 60 mW | 45.1 mW | tt | |
+| trim_offset (samples) | at most 4 mV | 2.23 mV | tt, sample 1 | 0.11 to 2.23 mV |
+| offset_before_trim (samples, reported) | none | 60.9 mV | | 2.57 to 60.9 mV |
+| trim_range (both ends) | at least 60 mV | 62.6 mV | slow, -20 °C | 62.6 to 74.3 mV |
+| trim_lsb (both ends) | at most 2.5 mV | 2.40 mV | fast, -20 °C | 2.04 to 2.40 mV |
+| trim_monotonic (both ends) | at least 0 mV | 1.87 mV | slow, -20 °C | 1.87 to 2.29 mV |
+| function_tt | at least 12 dB | 15.61 dB | tt | |
+| function | at least 12 dB | 14.20 dB | slow | 14.20 to 16.92 dB |
+| vce_max (both ends) | at most 1.5 V | 1.384 V | slow, -20 °C | 1.231 to 1.384 V |
+| noise_figure (stretch, an estimate from .noise) | at most 14 dB | 7.90 dB | tt | |
 | model_gain, logic_bench, logic_slack, logic_routing | | not built yet | | listed in signoff/pending |
 | p1db (stretch) | at least -15 dBm | not built yet | | listed in signoff/pending |
 
-After the hand-over the chip bench's mission-mode offset was 1.07 mV to 1.16 mV
-at the three corners (figure mission_offset_mv, no row), and the search found
-code 31 at each.
+The chip bench found code 32 at each corner, and its mission-mode offset after
+the hand-over was 0.07 mV to 0.82 mV (figure mission_offset_mv, no row).
 
-The project's own rows hold the comparator block bench and the LO-peak DC points
-at every corner and both temperature ends:
+The core's own configuration, signoff/ember_core.toml, ended SIGNOFF PASS in
+the same run: zero DRC errors in the kit's KLayout deck, an LVS match (56
+devices, 14 ports), the extraction, the quad_uncrossed layout fault caught by
+lvs, and the row core_gain (the core with the bias and IF followers, LO from a
+20 ohm drive) met at all three corners. The core measures 49.3 um by 78.3 um.
+
+The project's own rows hold the comparator block bench, the LO-peak DC points
+and the PTAT loop in bias at every corner and both temperature ends:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -66,19 +75,45 @@ at every corner and both temperature ends:
 | comparator_vce | at most 1.5 V | 1.00 V | slow, -20 °C |
 | comparator_gain | at least 10 | 12.4 | fast, 85 °C |
 | comparator_tail | at least 0.25 V | 0.293 V | slow, -20 °C |
-| lo_peak_tail | at least 0.3 V | 0.433 V | fast, 85 °C |
-| lo_peak_pair | at least 0.3 V | 0.466 V | slow, -20 °C |
-| lo_peak_quad | at least 0 V | 0.103 V | fast, -20 °C |
+| lo_peak_tail | at least 0.3 V | 0.428 V | slow, -20 °C |
+| lo_peak_pair | at least 0.3 V | 0.392 V | slow, 85 °C |
+| lo_peak_quad | at least 0 V | 0.094 V | fast, -20 °C |
+| bias_startup | at most 5% | 0.0001% | fast, -20 °C |
+| bias_loop_overshoot | at most 20% | 0.03% | fast, -20 °C |
 
 The chip bench at tt (search, hand-over, then conversion in mission mode) is
 plotted in doc/chip_tt.png, made by doc/plot_chip.py from a `signoff sim` run of
-the chip bench at tt on 2026-12-20 (schematic).
+the chip bench at tt on 2026-12-20 (extracted core, run build/lead/chipnk).
 
 ![IF output of the chip bench at tt](doc/chip_tt.png)
 
+### Process crossings
+
+`make crossings` ran the seven short benches at all 96 process crossings on
+2026-12-20 (extracted core). Every figure held the plan's budget, which is
+tighter than the specification's limits. doc/crossings.md holds the whole
+table with its commands.
+
+| Figure | Budget | Worst | Where |
+|---|---|---|---|
+| conversion gain | at least 12.5 dB | 13.15 dB | ss, res and cap bcs, HBT wcs, 2.375 V, 85 °C |
+| flatness | at most 2 dB | 1.47 dB | ss, res wcs, cap bcs, HBT wcs, 2.375 V, 85 °C |
+| trim range | at least 62 mV | 62.6 mV | ss, res wcs, cap bcs, HBT wcs, 2.375 V, -20 °C |
+| largest trim step | at most 2.45 mV | 2.42 mV | ff, res, cap and HBT bcs, 2.625 V, -20 °C |
+| smallest trim step | above 0 mV | 1.87 mV | ss, res wcs, cap bcs, HBT wcs, 2.375 V, -20 °C |
+| largest npn13G2 VCE | at most 1.45 V | 1.409 V | ff, res wcs, cap bcs, HBT wcs, 2.625 V, -20 °C |
+| tail VCE at the LO peak | at least 0.3 V | 0.421 V | ss, res and cap bcs, HBT wcs, 2.375 V, -20 °C |
+| LO pair VCE at the LO peak | at least 0.3 V | 0.349 V | ff, res wcs, cap bcs, HBT bcs, 2.375 V, 85 °C |
+| comparator decision delay | at most 1.8 ns | 1.21 ns | ss, res wcs, cap bcs, HBT wcs, 2.375 V, 85 °C |
+
+The trim bench with five fixed-seed samples at the crossing with the largest
+step (ff, bcs, 2.625 V, -20 °C) left 0.31 mV to 2.02 mV after the hand-over
+(run build/lead/trim_cross of 2026-12-20, extracted core).
+
 `make mismatch` (200 fixed-seed samples of the untrimmed DC offset at tt,
-schematic, run on 2026-12-20) gave a sigma of 16.5 mV, with samples from -32.2 mV
-to +53.3 mV.
+extracted core, run on 2026-12-20) gave a sigma of 19.1 mV, with samples from
+-50.1 mV to +55.2 mV. The smallest trim range at the crossings is 3.3 sigma of
+that, a yield risk that doc/design_review.rst records.
 
 ## Running it
 
@@ -108,19 +143,22 @@ extracted core. doc/core_layout.png is drawn from the GDS by
 
 ![ember_core layout](doc/core_layout.png)
 
-Other targets: `make mismatch` runs 200 fixed-seed mismatch samples of the
-untrimmed DC offset, and `make trim-noise` runs the model of the search with
-noisy decisions. Their results are recorded in doc/design_review.rst.
+Other targets, none of them part of CI:
 
-`make crossings` runs the seven short benches (conversion, flatness, dac,
-vce, lo_peak, comparator, offset_dc) once at each of the 96 process
-crossings and writes the worst of every figure, its corner and its budget to
-build/crossings/table.md. The whole table takes about 9 CPU-hours, so it is
-not part of CI. `CROSSINGS_JOBS` sets the simulations run at once (default
-6), and you can rerun a few cases in minutes, for example
+| Target | What it does |
+|---|---|
+| `make mismatch` | 200 fixed-seed mismatch samples of the untrimmed DC offset at tt (about 5 CPU-minutes) |
+| `make crossings` | the seven short benches (conversion, flatness, dac, vce, lo_peak, comparator, offset_dc) once at each of the 96 process crossings, with the worst of every figure, its corner and its budget written to build/crossings/table.md (about 6 CPU-hours, about 70 minutes on this machine at five runs at once) |
+| `make solver-check` | conversion, trim and chip at tt with the committed solver settings and again with gear, reltol 1e-4 and a 1 ps step, with each figure's difference (about 35 minutes on two cores) |
+| `make trim-noise` | the model of the search with noisy decisions |
+
+`CROSSINGS_JOBS` sets the simulations that `make crossings` runs at once
+(default 6), and you can rerun a few cases in minutes, for example
 `make crossings CROSSINGS_ARGS="--benches dac --corners 'ff_rw_*_cold' --out build/crossings/rerun"`.
-A run that leaves no figure makes the target fail. Budget misses fail it only
-with `--strict`.
+`--keep DIR` starts from the figures of an earlier run and replaces only the
+corners run now. A run that leaves no figure makes the target fail. Budget
+misses fail it only with `--strict`. The results of these targets are recorded
+in doc/design_review.rst, doc/crossings.md and doc/run_time.rst.
 
 ## Files
 
@@ -134,7 +172,7 @@ with `--strict`.
 | model/ | trim_search.py, the search with noisy decisions |
 | signoff/ | ember_mixer.toml and ember_core.toml with the locked limits they include, and pending, the list of what is not met or not built |
 | tests/ | pytest tests of the measurement scripts and the model; faults/ holds the planted faults |
-| doc/ | design_review.rst, failures.rst, core_layout.png and its script plot_layout.py |
+| doc/ | design_review.rst, failures.rst, crossings.md (the process crossings), run_time.rst (the long runs' profile and settings), and the plots with their scripts |
 
 ## Trim sequence
 
@@ -149,10 +187,10 @@ and releases trim_en.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| rf_p, rf_n | in | biased on chip (vcc - 0.3 V) | RF from the off-core balun, AC coupled |
+| rf_p, rf_n | in | biased on chip (vcc - 0.35 V at 27 °C, a PTAT drop) | RF from the off-core balun, AC coupled |
 | lo_p, lo_n | in | biased on chip (vcc - 0.4 V) | LO, 100 ohm differential termination, AC coupled |
-| if_p, if_n | out | 1.30 V (slow, -20 °C) to 1.61 V (fast, 85 °C) | IF, DC coupled into 100 ohm differential |
-| iref | in | about 0.78 V | 50 uA bench reference current into the pin |
+| if_p, if_n | out | 1.32 V (slow) to 1.59 V (fast) | IF, DC coupled into 100 ohm differential |
+| iref | in | 0.70 V (85 °C) to 0.83 V (-20 °C) | 50 uA bench reference current into the pin |
 | vcc, vdd, gnd | supply | 2.5 V, 1.2 V, 0 V | analog, logic, ground |
 | clk | in | 1.2 V | 250 MHz bench clock, held low in mission mode |
 | rst_n, trim_en | in | 1.2 V | reset, and search (1) or mission mode (0) |
@@ -161,20 +199,41 @@ and releases trim_en.
 
 ## Run time
 
-The long benches are slow. One chip run at typical (73 ns of transient) took
-1,678 s in the first clean-clone CI run of 2026-12-20, with eight ngspice runs
-sharing the eight cores, and a trim run (68 ns) 1,400 s to 1,700 s. That is about
-five times the plan's 5-minute budget for a long run. ngspice takes 1 ps steps
-for the 27 GHz LO with about four Newton iterations a step, and the PSP models
-of the level shifters, DAC and comparator cost about half of each iteration.
-The whole `bash .ci/run` took 75 minutes wall (465 CPU-minutes) on this
-8-core machine in the second clean-clone CI run of 2026-12-20. The 18 long runs
-(trim at three corners with five mismatch samples, chip at three corners) fill
-three waves of about 25 minutes. On a 2-core machine the same run would take
-about four times as long and would not fit CI's two hours.
+The long benches simulate the whole macro with the 27 GHz LO running through
+the search. They run the trapezoidal method at reltol 1e-3 with a 3 ps step,
+and set ngspice's `xtrtol` back to 7, because ngspice lowers the truncation
+tolerance to 1 in any deck with XSPICE instances and that forced steps near
+2 ps. doc/run_time.rst has the profile and the settings that were tried.
+Run alone on this machine on 2026-12-20, one chip run at tt took 322 CPU-s
+and one trim run at fast 319 CPU-s (runs build/lead/chipnk and
+build/lead/trimnk, extracted core).
+
+The clean-clone CI run of 2026-12-20 took 19 minutes 56 seconds on this 8-core
+machine and 127 CPU-minutes (7,561 s user and 49 s system, measured with
+`/usr/bin/time` around `bash .ci/run`). Item by item, from the run folders
+(wall seconds of each ngspice run while up to nine ran on eight cores, so each
+reads about 10% above its CPU time):
+
+| Item | Runs | Mean a run | Total |
+|---|---|---|---|
+| trim | 15 | 362 s | 90.5 min |
+| chip | 3 | 347 s | 17.4 min |
+| vce | 6 | 115 s | 11.5 min |
+| dac | 6 | 84 s | 8.4 min |
+| leak | 15 | 31 s | 7.9 min |
+| flatness | 6 | 24 s | 2.4 min |
+| comparator | 6 | 16 s | 1.6 min |
+| conversion | 3 | 24 s | 1.2 min |
+| bias_loop, lo_peak, noise | 13 | 5 s | 1.1 min |
+| ember_core: DRC, LVS, extraction, core bench, layout fault | | | under 1 min |
+| pytest, layout, pip | | | under 1 min |
+
+The 18 long runs hold about 80% of the total. At 127 CPU-minutes the whole run
+would take a little over an hour on a 2-core machine, inside CI's two hours.
 
 ## Open items
 
 Everything that is not met or not built yet is listed in signoff/pending,
-which CI prints. The core is not drawn yet, so every figure above is from the
-schematic with estimated wire loads.
+which CI prints: the model and its rows, the logic's benches and flow, three
+planted faults, the datasheet, the tester procedure, and the decision-noise
+case trim_noise.
