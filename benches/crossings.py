@@ -5,7 +5,6 @@ import argparse
 import csv
 import fnmatch
 import itertools
-import json
 import math
 import os
 import re
@@ -15,6 +14,8 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+from config_toml import toml_text
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = "signoff/ember_mixer.toml"
@@ -95,52 +96,6 @@ def rows():
         row["about"] = f"{figure} at the process crossings" + (f", {note}" if note else "")
         entries.append(row)
     return entries
-
-
-# TOML writing
-BARE_KEY = re.compile(r"^[A-Za-z0-9_-]+$")
-
-
-def toml_key(key):
-    return key if BARE_KEY.match(key) else json.dumps(key)
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value, ensure_ascii=False)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{toml_key(k)} = {toml_value(v)}" for k, v in value.items()) + "}"
-    raise TypeError(f"no TOML form for {value!r}")
-
-
-def is_table_array(value):
-    return isinstance(value, list) and value and all(isinstance(item, dict) for item in value)
-
-
-def toml_text(document):
-    scalars, tables, arrays = [], [], []
-    for key, value in document.items():
-        if isinstance(value, dict):
-            tables.append((key, value))
-        elif is_table_array(value):
-            arrays.append((key, value))
-        else:
-            scalars.append(f"{toml_key(key)} = {toml_value(value)}")
-    lines = scalars
-    for key, value in tables:
-        lines += ["", f"[{toml_key(key)}]"]
-        lines += [f"{toml_key(k)} = {toml_value(v)}" for k, v in value.items()]
-    for key, entries in arrays:
-        for entry in entries:
-            lines += ["", f"[[{toml_key(key)}]]"]
-            lines += [f"{toml_key(k)} = {toml_value(v)}" for k, v in entry.items()]
-    return "\n".join(lines) + "\n"
 
 
 def configuration():

@@ -11,6 +11,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from config_toml import toml_text
+
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = "signoff/ember_mixer.toml"
 LIMITS = "signoff/ember_mixer.limits.toml"
@@ -83,30 +85,6 @@ def reference_deck(text):
 
 # Configuration
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise TypeError(f"no TOML form for {value!r}")
-
-
-def toml_text(scalars, tables, arrays):
-    lines = [f"{key} = {toml_value(value)}" for key, value in scalars.items()]
-    for name, table in tables.items():
-        lines += ["", f"[{name}]"] + [f"{key} = {toml_value(value)}" for key, value in table.items()]
-    for name, entries in arrays.items():
-        for entry in entries:
-            lines += ["", f"[[{name}]]"] + [f"{key} = {toml_value(value)}" for key, value in entry.items()]
-    return "\n".join(lines) + "\n"
-
-
 def write_configuration(out):
     """Write a configuration with the chosen benches and their reference copies, and return its path."""
     project = tomllib.loads((ROOT / PROJECT).read_text())
@@ -137,7 +115,7 @@ def write_configuration(out):
         entries += [chosen, reference]
     path = out / "solver_check.toml"
     header = f"# Written by benches/solver_check.py from {PROJECT} and {LIMITS}; not committed.\n"
-    path.write_text(header + toml_text(scalars, tables, {"corner": corners, "bench": entries}))
+    path.write_text(header + toml_text({**scalars, **tables, "corner": corners, "bench": entries}))
     return path
 
 

@@ -165,7 +165,7 @@ in this table is from the schematic of the first cut.
        the trapezoidal method at reltol 1e-3 with a 3 ps step and
        ``set xtrtol=7``, on a shorter timeline (69.5 ns for chip, 66.5 ns for
        trim).
-     - ``make solver-check`` and the CPU table in the README. One chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s, each run alone on the final circuit (runs build/lead/chipnk and build/lead/trimnk of 2026-12-20). SOLVER_STATUS
+     - ``make solver-check`` and the CPU table in the README. One chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s, each run alone on the final circuit (runs build/lead/chipnk and build/lead/trimnk of 2026-12-20). ``make solver-check`` on the final circuit passed on 2026-12-20: against gear, reltol 1e-4 and 1 ps, the conversion gain differed by -0.015 dB, the chip gain by -0.025 dB, the trim offsets by 0.011 mV and 0.013 mV, and the found code (32) was the same. The clean-clone CI run took 127 CPU-minutes (README). Met.
    * - X4
      - The noise bench added 3.01 dB for the image on top of pi^2/4 and
        printed 11.3 dB.
@@ -190,7 +190,7 @@ in this table is from the schematic of the first cut.
        HBT dummies. Only rppd dummies flank the loads. The tail-current fault
        is planned in bias, which stays schematic.
      - ``signoff run signoff/ember_core.toml``: DRC clean, LVS match, the
-       quad_uncrossed layout fault caught by lvs. See the README for the CI run.
+       quad_uncrossed layout fault caught by lvs, SIGNOFF PASS in the clean-clone CI run of 2026-12-20. Every locked row of ember_mixer was met on the extracted core in the same run (README). Met.
 
 
 Results of the make targets

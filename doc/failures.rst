@@ -132,3 +132,27 @@ Operating point failed at 85 °C with the high supply and bcs resistors
    sparse solver converged at all six corners, with the same figures where
    both converged and about the same run time. The short transient decks
    and the dac and vce decks now use the default solver.
+
+Long runs held near 2 ps steps by XSPICE
+   With a 3 ps limit the chip deck still took steps near 2 ps and rejected
+   30% of its time points. ngspice lowers the truncation tolerance trtol from
+   7 to 1 in any deck with an XSPICE instance, and overrides
+   ``.option trtol``. ``set xtrtol=7`` in the long decks restores the usual
+   value: no rejected points and 46% fewer Newton iterations.
+
+A 4 ps step stopped the trim run at fast
+   A 4 ps maximum step held the trim offsets within 0.03 mV of gear at tt,
+   but the trim run at fast stopped at 0.11 ns with 'timestep too small' in
+   the iref diode. Both long decks stay at 3 ps.
+
+A leaner level_up broke the operating point
+   A level_up without its input inverter, with XMclr's source on the logic
+   input, met every comparator row, but the whole circuit's operating point
+   then failed at tt with the XSPICE bridges driving the inputs, and at fast
+   even with 50 ohm in series. The original cell was kept.
+
+A staged transient repeated a failed run
+   The long decks run their transient in stages so that the log shows where
+   they are. After a failed stage, ``resume`` started a new transient from the
+   operating point, up to four times. Each stage now resumes only when the
+   one before reached its end.

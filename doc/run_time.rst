@@ -119,7 +119,9 @@ Settings
      - 5 ns
      - LO level 0.11 dB to 0.13 dB low at tt, samples 1 and 2
 
-The search itself is fixed at 14 cycles of 4 ns. The tester now stops the
+The dac, vce, comparator and bias_loop decks keep gear with reltol 1e-4.
+
+The search itself is fixed at 14 cycles of 4 ns. The tester stops the
 clock at 63.2 ns, just after its last fall, writes trim_code from 63.5 ns and
 releases trim_en at 64.6 ns. The code written equals the code the search
 holds, so the hand-over leaves the DAC where it was, and the offset after the
@@ -154,9 +156,12 @@ CPU time
 --------
 
 The figures are ngspice's user CPU time from ``/usr/bin/time`` on this 8-core
-machine, while two other workers kept 6 to 9 cores busy, so they scatter by
-about 10% between repeats. The circuit is the one of 20 December 2026 with the
-PTAT bias and the extracted core.
+machine, for the committed decks on the circuit of 20 December 2026 (PTAT
+bias, extracted core). Other workers shared the machine, and the same trim run,
+with the same figures to the last digit, took 255 s to 313 s over the
+afternoon, so read every figure as plus or minus 15%. KLU and the default
+sparse solver took 311 s and 313 s for the same trim run side by side, so the
+runs made with KLU stand for the committed decks too.
 
 .. list-table::
    :header-rows: 1
@@ -166,24 +171,24 @@ PTAT bias and the extracted core.
      - Two at once
      - Before
    * - chip, tt
-     - 274 s
-     - 258 s
+     - 271 s
+     - 323 s
      - 1,566 s (gear, reltol 1e-4, 1 ps, 73 ns)
    * - trim, tt
-     - 262 s
-     - 255 s
+     - 300 s
+     - 296 s
      - 1,400 s to 1,700 s (CI, eight runs at once)
    * - chip, slow
-     - SLOWCHIP
+     - 309 s
      -
      -
    * - chip, fast
-     - 348 s
+     - 348 s (KLU)
      -
      -
    * - trim, slow and fast, two samples each
      -
-     - 348 s a run (1,394 s for four)
+     - 348 s a run, 1,394 s for four (KLU)
      -
 
 At tt the chip run now takes 23,453 time points with none rejected and
@@ -203,12 +208,12 @@ timed once at tt and counted at that cost at every corner.
      - CPU-s
    * - trim
      - 15 (5 at tt, 10 at slow and fast)
-     - 262 and 348
-     - 4,790
+     - 300 and 348
+     - 4,980
    * - chip
      - 3
-     - 274, SLOWCHIP and 348
-     - CHIPTOTAL
+     - 271, 309 and 348
+     - 928
    * - leak
      - 15
      - 35
@@ -248,13 +253,14 @@ timed once at tt and counted at that cost at every corner.
    * - Total
      - 73
      -
-     - TOTAL (MINUTES CPU-minutes)
+     - 7,592 (127 CPU-minutes)
 
 The core bench of signoff/ember_core.toml took 9 s at tt. DRC, LVS and
 extraction of the core, ``make layout``, pytest and the package install were
-not timed. Every long run is under 360 CPU-s, the slow and fast ones by little,
-and the total leaves about REMAIN CPU-minutes of the 180 for those items and
-for the model, flow and fault benches still to come.
+not timed. Every long run measured here is under 360 CPU-s, but the slow and
+fast ones by less than the scatter, and a run can exceed it on a slower or
+busier machine. The total leaves about 53 CPU-minutes of the 180 for those
+items and for the model, flow and fault benches still to come.
 
 What was tried and not kept
 ---------------------------

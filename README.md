@@ -207,6 +207,9 @@ tolerance to 1 in any deck with XSPICE instances and that forced steps near
 Run alone on this machine on 2026-12-20, one chip run at tt took 322 CPU-s
 and one trim run at fast 319 CPU-s (runs build/lead/chipnk and
 build/lead/trimnk, extracted core).
+`make solver-check` on 2026-12-20 compared conversion, trim and chip at tt
+with gear, reltol 1e-4 and a 1 ps step, and passed: the gains differed by
+0.015 dB and 0.025 dB, the offsets by at most 0.013 mV, and both found code 32.
 
 The clean-clone CI run of 2026-12-20 took 19 minutes 56 seconds on this 8-core
 machine and 127 CPU-minutes (7,561 s user and 49 s system, measured with
