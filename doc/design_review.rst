@@ -165,7 +165,7 @@ in this table is from the schematic of the first cut.
        the trapezoidal method at reltol 1e-3 with a 3 ps step and
        ``set xtrtol=7``, on a shorter timeline (69.5 ns for chip, 66.5 ns for
        trim).
-     - ``make solver-check`` and the CPU table in the README. One chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s, each run alone on the final circuit (runs build/lead/chipnk and build/lead/trimnk of 2026-12-20). ``make solver-check`` on the final circuit passed on 2026-12-20: against gear, reltol 1e-4 and 1 ps, the conversion gain differed by -0.015 dB, the chip gain by -0.025 dB, the trim offsets by 0.011 mV and 0.013 mV, and the found code (32) was the same. The clean-clone CI run took 127 CPU-minutes (README). Met.
+     - ``make solver-check`` and the CPU table in the README. One chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s, each run alone on the final circuit (runs build/lead/chipnk and build/lead/trimnk of 2026-12-20). ``make solver-check`` on the final circuit passed on 2026-12-20: against gear, reltol 1e-4 and 1 ps, the conversion gain differed by -0.015 dB, the chip gain by -0.025 dB, the trim offsets by 0.011 mV and 0.013 mV, and the found code (32) was the same. The two clean-clone CI runs took 127 and 169 CPU-minutes, with a trim run averaging 362 s and 423 s (README). The whole CI is within its 180 CPU-minutes. The long-run target of about 6 CPU-minutes is met alone and in the first CI run, not in the second, and stays listed in signoff/pending as long_run_cpu.
    * - X4
      - The noise bench added 3.01 dB for the image on top of pi^2/4 and
        printed 11.3 dB.

@@ -27,9 +27,11 @@ the code is a pin.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-20 at commit
-7bcfa73 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
-signoff/ember_core.toml and signoff/ember_mixer.toml). The core (mixer core and
+Every figure below comes from the clean-clone CI runs of 2026-12-20 at commits
+7bcfa73 and 3e1fd3d, which gave the same figures to the last digit (`bash
+.ci/run` with an empty HOME, which runs `signoff run` on signoff/ember_core.toml
+and signoff/ember_mixer.toml). Between the two commits only documents and the
+make targets' own scripts changed. The core (mixer core and
 first IF stage) is simulated as its layout extraction, capacitance only. Every
 other block is its schematic. signoff's table words every ember_mixer row "met
 on the schematic" because the configuration is of kind models, and its notes
@@ -63,7 +65,8 @@ The core's own configuration, signoff/ember_core.toml, ended SIGNOFF PASS in
 the same run: zero DRC errors in the kit's KLayout deck, an LVS match (56
 devices, 14 ports), the extraction, the quad_uncrossed layout fault caught by
 lvs, and the row core_gain (the core with the bias and IF followers, LO from a
-20 ohm drive) met at all three corners. The core measures 49.3 um by 78.3 um.
+20 ohm drive) met at all three corners (14.18 dB to 16.87 dB). The core measures 49.3 um
+by 78.3 um.
 
 The project's own rows hold the comparator block bench, the LO-peak DC points
 and the PTAT loop in bias at every corner and both temperature ends:
@@ -211,28 +214,40 @@ build/lead/trimnk, extracted core).
 with gear, reltol 1e-4 and a 1 ps step, and passed: the gains differed by
 0.015 dB and 0.025 dB, the offsets by at most 0.013 mV, and both found code 32.
 
-The clean-clone CI run of 2026-12-20 took 19 minutes 56 seconds on this 8-core
-machine and 127 CPU-minutes (7,561 s user and 49 s system, measured with
-`/usr/bin/time` around `bash .ci/run`). Item by item, from the run folders
-(wall seconds of each ngspice run while up to nine ran on eight cores, so each
-reads about 10% above its CPU time):
+The two clean-clone CI runs of 2026-12-20 ran the same circuits and benches
+on this 8-core machine, measured with `/usr/bin/time` around `bash .ci/run`:
 
-| Item | Runs | Mean a run | Total |
+| Run | Wall | CPU |
+|---|---|---|
+| commit 7bcfa73 | 19 min 56 s | 127 CPU-minutes (7,561 s user, 49 s system) |
+| commit 3e1fd3d | 24 min 3 s | 169 CPU-minutes (10,058 s user, 63 s system) |
+
+The second run found the machine a third slower for the same work, with
+nothing else of the project running. Item by item, from the run folders (wall
+seconds of each ngspice run, about equal to its CPU time with eight runs on
+eight cores):
+
+| Item | Runs | Mean a run, first and second CI run | Total, second CI run |
 |---|---|---|---|
-| trim | 15 | 362 s | 90.5 min |
-| chip | 3 | 347 s | 17.4 min |
-| vce | 6 | 115 s | 11.5 min |
-| dac | 6 | 84 s | 8.4 min |
-| leak | 15 | 31 s | 7.9 min |
-| flatness | 6 | 24 s | 2.4 min |
-| comparator | 6 | 16 s | 1.6 min |
-| conversion | 3 | 24 s | 1.2 min |
-| bias_loop, lo_peak, noise | 13 | 5 s | 1.1 min |
+| trim | 15 | 362 s and 423 s | 105.8 min |
+| chip | 3 | 347 s and 416 s | 20.8 min |
+| vce | 6 | 115 s and 129 s | 12.9 min |
+| leak | 15 | 31 s and 44 s | 11.1 min |
+| dac | 6 | 84 s and 104 s | 10.4 min |
+| flatness | 6 | 24 s and 34 s | 3.4 min |
+| conversion | 3 | 24 s and 34 s | 1.7 min |
+| comparator | 6 | 16 s and 17 s | 1.7 min |
+| bias_loop, lo_peak, noise | 13 | 5 s | 1.0 min |
 | ember_core: DRC, LVS, extraction, core bench, layout fault | | | under 1 min |
 | pytest, layout, pip | | | under 1 min |
 
-The 18 long runs hold about 80% of the total. At 127 CPU-minutes the whole run
-would take a little over an hour on a 2-core machine, inside CI's two hours.
+The 18 long runs hold about 75% of the total. Both runs stay under the
+180 CPU-minutes of the budget, and the whole run would take about 65 to 90
+minutes on a 2-core machine, inside CI's two hours. The 6 CPU-minute target
+for a long run is met when the long runs are timed alone (271 s to 348 s) and
+in the first CI run, but not in the second, where a trim run averaged 423 s
+(7.1 CPU-minutes). The margin is thin: a slower machine, or the model, flow and
+fault benches still to come, can push CI past 180 CPU-minutes.
 
 ## Open items
 
