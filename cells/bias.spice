@@ -38,7 +38,7 @@ XCvb vb_mix gnd cap_cmim w=10u l=10u
 XMNlo vg_lo vg_lo gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * 100 uA sinks pull the RF and LO-input levels down from vcc, the RF one PTAT
-* They sit 0.3 V and 0.5 V under vcc, so an npn13G2 here would see up to 2.3 V.
+* They sit 0.35 V and 0.4 V under vcc, so an npn13G2 here would see up to 2.3 V.
 XMNrf rf_bias vg_fol gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNloin lo_in_bias vg_lo gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
