@@ -54,5 +54,48 @@ crossings: build
 solver-check: build
 	$(PYTHON) benches/solver_check.py
 
+# datasheet: gain against IF frequency at tt, slow and fast (about 2 CPU-minutes)
+.PHONY: if-sweep drift datasheet-plots
+if-sweep: build
+	@test -f build/gds/ember_core.gds || $(MAKE) layout
+	$(PYTHON) benches/datasheet_runs.py if-sweep
+
+# datasheet: trimmed offset at -20 C and 85 C with the 27 C code held, 5 samples at tt, with 27 C repeated (about 25 CPU-minutes)
+drift: build
+	@test -f build/gds/ember_core.gds || $(MAKE) layout
+	$(PYTHON) benches/datasheet_runs.py drift
+
+# datasheet plots from make if-sweep, the dac bench at tt, slow and fast, and the model's compression
+datasheet-plots:
+	@test -f build/runs/datasheet/dac/spec/values.csv || signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast -j 2 --out build/runs/datasheet/dac
+	$(PYTHON) doc/plot_datasheet.py $(PLOT_ARGS)
+
+# model bench at tt, whose parameters the model's long records read (about 1 CPU-minute)
+MODEL_RUN := build/model/run
+.PHONY: model-run compression intermod if-spectrum
+model-run: build
+	@test -f build/gds/ember_core.gds || $(MAKE) layout
+	signoff sim signoff/ember_mixer.toml model --corner tt --out $(MODEL_RUN)
+
+# transistor conversion from -35 dBm to -5 dBm against the model (about 4 CPU-minutes)
+compression: model-run
+	$(PYTHON) benches/model_bench.py compression --run $(MODEL_RUN)/spec/model/tt --out build/model/compression.csv
+
+# two-tone intermodulation and IIP3 from the model
+intermod: model-run
+	$(PYTHON) model/ember_model.py intermod --parameters $(MODEL_RUN)/spec/model/tt/model.json --out build/model/intermod.csv
+
+# IF spectrum to 200 GHz with the LO harmonics' products, from the model
+if-spectrum: model-run
+	$(PYTHON) model/ember_model.py if-spectrum --parameters $(MODEL_RUN)/spec/model/tt/model.json --out build/model/if_spectrum.csv
+
+# trim logic: Icarus testbenches, then the stock OpenROAD flow (about 3 minutes on 2 cores)
+.PHONY: logic flow
+logic:
+	$(PYTHON) benches/logic_bench.py
+
+flow:
+	$(PYTHON) benches/flow_bench.py
+
 clean:
 	rm -rf build

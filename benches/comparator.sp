@@ -48,9 +48,15 @@ echo "noise_uv = $&noise_uv"
 * read the bias at rest
 echo "progress: operating point in reset"
 op
-let vce_rest_a = @q.xc.xqa.qnpn13g2[vbe] - @q.xc.xqa.qnpn13g2[vbc]
-let vce_rest_b = @q.xc.xqb.qnpn13g2[vbe] - @q.xc.xqb.qnpn13g2[vbc]
-compose vce_rest values $&vce_rest_a $&vce_rest_b
+let vce_rest_a = v(xc.ca) - v(xc.emit)
+let vce_rest_b = v(xc.cb) - v(xc.emit)
+let vce_rest_ca = v(xc.pren) - v(xc.ca)
+let vce_rest_cb = v(xc.prep) - v(xc.cb)
+compose vce_rest values $&vce_rest_a $&vce_rest_b $&vce_rest_ca $&vce_rest_cb
+compose pair_rest values $&vce_rest_a $&vce_rest_b
+let pair_rest_min = vecmin(pair_rest)
+set pair_rest_value = "$&pair_rest_min"
+echo "pair_vce_rest_v = $&pair_rest_min"
 let vce_op = vecmax(vce_rest)
 let vds_op = v(xc.emit)
 let vdsat_op = @n.xc.xmtail.nsg13_hv_nmos[vdss]
@@ -61,15 +67,25 @@ echo "tail_vdsat_v = $&vdsat_op"
 
 * clock eight decisions
 echo "progress: eight decisions, swap asserted from the fifth"
-save v(vdd) v(clk_logic) v(decision) v(out) v(inp) v(inn) v(drive) v(cm) v(xc.prep) v(xc.pren) v(xc.emit) i(Vsense) v(clk)
+save v(vdd) v(clk_logic) v(decision) v(out) v(inp) v(inn) v(drive) v(cm) v(xc.prep) v(xc.pren) v(xc.emit) v(xc.ca) v(xc.cb) i(Vsense) v(clk)
 tran 5p 35n
 * find the worst bias while clocked
-let vce_a = v(xc.pren) - v(xc.emit)
-let vce_b = v(xc.prep) - v(xc.emit)
+* pair and cascode of each side
+let vce_a = v(xc.ca) - v(xc.emit)
+let vce_b = v(xc.cb) - v(xc.emit)
+let vce_ca = v(xc.pren) - v(xc.ca)
+let vce_cb = v(xc.prep) - v(xc.cb)
 let vce_top_a = vecmax(vce_a)
 let vce_top_b = vecmax(vce_b)
-compose vce_all values $vce_op_value $&vce_top_a $&vce_top_b
+let vce_top_ca = vecmax(vce_ca)
+let vce_top_cb = vecmax(vce_cb)
+compose vce_all values $vce_op_value $&vce_top_a $&vce_top_b $&vce_top_ca $&vce_top_cb
 let vce_max = vecmax(vce_all)
+let pair_low_a = vecmin(vce_a)
+let pair_low_b = vecmin(vce_b)
+compose pair_low values $pair_rest_value $&pair_low_a $&pair_low_b
+let pair_vce_min = vecmin(pair_low)
+echo "pair_vce_min_v = $&pair_vce_min"
 echo "vce_max_v = $&vce_max"
 let vds_tran = vecmin(v(xc.emit))
 compose vds_all values $vds_op_value $&vds_tran

@@ -2,6 +2,7 @@
 """TOML text for the signoff configurations that the make targets write under build/."""
 
 import json
+import tomllib
 import re
 
 BARE_KEY = re.compile(r"^[A-Za-z0-9_-]+$")
@@ -47,3 +48,17 @@ def toml_text(document):
             lines += ["", f"[[{toml_key(key)}]]"]
             lines += [f"{toml_key(k)} = {toml_value(v)}" for k, v in entry.items()]
     return "\n".join(lines) + "\n"
+
+
+def project_and_lock(root, project, limits, skipped):
+    """The lock's keys and the project's in one document, less the skipped keys; a key in both fails."""
+    project_document = tomllib.loads((root / project).read_text())
+    limits_document = tomllib.loads((root / limits).read_text())
+    document = {key: value for key, value in limits_document.items() if key not in skipped}
+    for key, value in project_document.items():
+        if key in skipped:
+            continue
+        if key in document:
+            raise ValueError(f"{project} and {limits} both set {key}")
+        document[key] = value
+    return document

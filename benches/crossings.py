@@ -2,20 +2,18 @@
 """Short benches at the process crossings."""
 
 import argparse
-import csv
 import fnmatch
 import itertools
 import math
 import os
 import re
 import shlex
-import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from config_toml import toml_text
+import signoff_files
+from config_toml import project_and_lock, toml_text
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = "signoff/ember_mixer.toml"
@@ -100,15 +98,7 @@ def rows():
 
 def configuration():
     """Return the crossing configuration: the project's benches and cells, the lock's kind and kit."""
-    project = tomllib.loads((ROOT / PROJECT).read_text())
-    limits = tomllib.loads((ROOT / LIMITS).read_text())
-    document = {key: value for key, value in limits.items() if key not in SKIPPED_KEYS | {"corner"}}
-    for key, value in project.items():
-        if key in SKIPPED_KEYS:
-            continue
-        if key in document:
-            raise ValueError(f"{PROJECT} and {LIMITS} both set {key}")
-        document[key] = value
+    document = project_and_lock(ROOT, PROJECT, LIMITS, SKIPPED_KEYS | {"corner"})
     document["corner"] = list(corners().values())
     document["spec"] = rows()
     return document
@@ -135,29 +125,8 @@ def select(names, patterns):
 
 # results
 def read_values(path):
-    """Return {row: {where: value}} from a values.csv, raising on a line that can't be read."""
-    table = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or header[:3] != ["row", "where", "value"]:
-            raise ValueError(f"{path}: header is {header}, not row,where,value,...")
-        for number, fields in enumerate(reader, start=2):
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ValueError(f"{path}:{number}: {len(fields)} fields where {len(header)} were expected")
-            row, where, text = fields[:3]
-            if text.strip() == "":
-                continue
-            try:
-                value = float(text)
-            except ValueError:
-                raise ValueError(f"{path}:{number}: value {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: value {text!r} is not finite")
-            table.setdefault(row, {})[where] = value
-    return table
+    """Return {row: {where: value}} from a values.csv, passing over rows left blank."""
+    return signoff_files.read_values(path, skip_blank=True)
 
 
 def misses(sense, bound, value):
@@ -309,14 +278,7 @@ def run_bench(bench, corner_names, jobs, out):
     say(f"{bench} at {len(corner_names)} corners: {shlex.join(command)}")
     start = time.monotonic()
     log_path = out / f"{bench}.log"
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            sys.stdout.write(line)
-            sys.stdout.flush()
-            log.write(line)
-        status = process.wait()
+    status = signoff_files.stream(command, log_path, ROOT)
     wall = time.monotonic() - start
     values_path = folder / "spec" / "values.csv"
     results = {}

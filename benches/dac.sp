@@ -33,9 +33,9 @@ Xlo lo_p lo_n diff_source dbm=-300 freq=27e9
 Xload if_p if_n if_load
 
 * default sparse solver: with KLU the operating point failed at 85 C, 2.625 V with bcs resistors and wcs HBTs
-.option method=gear reltol=1e-4 rshunt=1e9
+.option method=gear reltol=1e-3 rshunt=1e9
 .save v(if_p) v(if_n)
-.tran 10p 128n 0 20p
+.tran 10p 128n 0 50p
 .control
 run
 set wr_singlescale

@@ -10,7 +10,8 @@ Bclk sclk 0 V = vlogic * v(pulse) * (time < clk_stop ? 1 : 0)
 Rclk sclk clk 50
 Vrst srst 0 pwl(0 0 1n 0 1.05n {vlogic})
 Rrst srst rst_n 50
-Ven sen 0 pwl(0 0 4.5n 0 4.55n {vlogic} {release} {vlogic} {release+50p} 0)
+* trim_en rises 1.1 ns before the first rising edge, for the search registers' recovery time at the slow library
+Ven sen 0 pwl(0 0 3.85n 0 3.9n {vlogic} {release} {vlogic} {release+50p} 0)
 Ren sen trim_en 50
 
 * read trim_code and write it to code[5:0]; code starts at the mid code 32

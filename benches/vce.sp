@@ -29,13 +29,14 @@ Xlo lo_p lo_n diff_source dbm=0 freq=27e9
 Xload if_p if_n if_load
 
 * default sparse solver: with KLU the operating point failed at 85 C, 2.625 V with bcs resistors and wcs HBTs
-.option method=gear reltol=1e-4 rshunt=1e9
+.option method=trap reltol=1e-3 rshunt=1e9
 
 * collector and emitter of every npn13G2; vce.py fails on a device whose nodes are not saved
 .save v(if_n) v(if_p) v(iref) v(vcc) v(xdut.ifa_n) v(xdut.ifa_p) v(xdut.lob_n) v(xdut.lob_p) v(xdut.mix_n)
 + v(xdut.mix_p) v(xdut.vb_if) v(xdut.vb_mix) v(xdut.xbias.eif) v(xdut.xbias.etr) v(xdut.xbias.eb)
 + v(xdut.xbias.nlob) v(xdut.xbias.pfix) v(xdut.xbias.nb) v(xdut.xbias.pg)
 + v(xdut.xbias.x1) v(xdut.xbias.x2) v(xdut.xbias.pv) v(xdut.xbias.ev) v(xdut.xcmp.emit) v(xdut.xcmp.pren) v(xdut.xcmp.prep)
++ v(xdut.xcmp.ca) v(xdut.xcmp.cb) v(xdut.xcmp.vcas) v(xdut.xcmp.vcd)
 + v(xdut.xcore.xif_ena) v(xdut.xcore.xif_enb) v(xdut.xcore.xif_epa) v(xdut.xcore.xif_epb) v(xdut.xcore.xif_et)
 + v(xdut.xcore.xif_tail) v(xdut.xcore.xmix_e1a) v(xdut.xcore.xmix_e1b) v(xdut.xcore.xmix_e1c)
 + v(xdut.xcore.xmix_e1d) v(xdut.xcore.xmix_e2a) v(xdut.xcore.xmix_e2b) v(xdut.xcore.xmix_e2c)
@@ -43,7 +44,7 @@ Xload if_p if_n if_load
 + v(xdut.xcore.xmix_e3d) v(xdut.xcore.xmix_e4a) v(xdut.xcore.xmix_e4b) v(xdut.xcore.xmix_e4c)
 + v(xdut.xcore.xmix_e4d) v(xdut.xcore.xmix_ea) v(xdut.xcore.xmix_eb) v(xdut.xcore.xmix_et)
 + v(xdut.xcore.xmix_tail) v(xdut.xlobuf.cn) v(xdut.xlobuf.cp) v(xdut.xlobuf.tail)
-.tran 1p 8n 0 1p
+.tran 2p 8n 0 2p
 .control
 run
 * list every device with its nodes for the post script

@@ -39,7 +39,7 @@ XMNlo vg_lo vg_lo gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * 100 uA sinks pull the RF and LO-input levels down from vcc, the RF one PTAT
 * They sit 0.35 V and 0.4 V under vcc, so an npn13G2 here would see up to 2.3 V.
-XMNrf rf_bias vg_fol gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNrf rf_bias vg_fol gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNloin lo_in_bias vg_lo gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PTAT loop, 58 uA from VT ln 8 over 960 ohm
@@ -86,9 +86,10 @@ XQD2 x2 x2 x1 gnd npn13G2 Nx=1
 XQD1 x1 x1 gnd gnd npn13G2 Nx=1
 XQV pv x2 ev gnd npn13G2 Nx=1 $ two VBE less one across XR2
 XR2 ev gnd gnd rppd w=0.5u l=54.2u b=0 $ 28 kohm, 27.6 uA
-XMPV pv pv vcc vcc sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPdv ref_dac pv vcc vcc sg13_hv_pmos w=2.3u l=1u ng=1 as=0.78p ad=0.78p ps=5.28u pd=5.28u $ 17.3 uA of the VBE branch
-XMPdp ref_dac pg vcc vcc sg13_hv_pmos w=0.46u l=1u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u $ 6.6 uA of PTAT current
+XMPV pv pv vcc vcc sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ long, as XMPdv
+* XMPdv is long because its drain moves from 0.6 V to 1.06 V under vcc between the slow and fast corners.
+XMPdv ref_dac pv vcc vcc sg13_hv_pmos w=9u l=4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 17 uA of the VBE branch
+XMPdp ref_dac pg vcc vcc sg13_hv_pmos w=0.45u l=1u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ 6.5 uA of PTAT current
 XCpv vcc pv cap_cmim w=10u l=10u
 
 * IF stage tail reference, 200 uA over 1.85 kohm

@@ -20,9 +20,39 @@ XMxap inn swapb ina vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36
 XMxbn inp swap inb gnd sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as XMsan
 XMxbp inp swapb inb vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ as XMsap
 
-* preamplifier pair
-XQa pren ina emit gnd npn13G2 Nx=1 $ smallest device keeps the Miller load on the inputs low
-XQb prep inb emit gnd npn13G2 Nx=1 $ as XQa
+* preamplifier pair, eight separate instances a side
+* The kit draws each instance's emitter area on its own, so eight instances take the pair's offset from
+* 4.9 mV to 1.4 mV (one sigma, 85 C), which keeps a pass of the search off the rails inside the trim range.
+XQa1 ca ina emit gnd npn13G2 Nx=1 $ Nx = 1 each: the offset averages over instances, not over Nx
+XQa2 ca ina emit gnd npn13G2 Nx=1
+XQa3 ca ina emit gnd npn13G2 Nx=1
+XQa4 ca ina emit gnd npn13G2 Nx=1
+XQa5 ca ina emit gnd npn13G2 Nx=1
+XQa6 ca ina emit gnd npn13G2 Nx=1
+XQa7 ca ina emit gnd npn13G2 Nx=1
+XQa8 ca ina emit gnd npn13G2 Nx=1
+XQb1 cb inb emit gnd npn13G2 Nx=1 $ as XQa1
+XQb2 cb inb emit gnd npn13G2 Nx=1
+XQb3 cb inb emit gnd npn13G2 Nx=1
+XQb4 cb inb emit gnd npn13G2 Nx=1
+XQb5 cb inb emit gnd npn13G2 Nx=1
+XQb6 cb inb emit gnd npn13G2 Nx=1
+XQb7 cb inb emit gnd npn13G2 Nx=1
+XQb8 cb inb emit gnd npn13G2 Nx=1
+
+* cascode the pair
+* Without cascodes, eight instances a side held the band at 0.2 GHz with their substrate capacitance, and the
+* preamplifier no longer settled between a code change and the latch.
+XQca pren vcas ca gnd npn13G2 Nx=1 $ one device a side keeps the load node as light as with a single pair
+XQcb prep vcas cb gnd npn13G2 Nx=1 $ as XQca
+
+* bias the cascodes 0.3 V to 0.4 V above the input common mode
+* XQcd sits on the pair's emitter node at the pair's density, so vcd follows the input common mode and
+* the pair keeps about 0.3 V VCE at every corner.
+XQcd vcd vcd emit gnd npn13G2 Nx=1
+XRcas vcas vcd gnd rppd w=0.5u l=58u b=0 $ about 30 kohm, 0.32 V at fast and 0.4 V at slow
+XRcastop vcc vcas gnd rppd w=0.5u l=110u b=0 $ about 57 kohm from vcc, 11 uA to 14 uA
+XCcas vcas gnd cap_cmim w=5u l=5u $ holds vcas against the pair's switching
 
 * hang the collector loads from a common drop
 * A common drop of 0.65 V keeps the device that a large input turns off under 1.5 V VCE, at the cost of
@@ -33,7 +63,7 @@ XRb top prep gnd rppd w=1u l=18u b=0 $ as XRa
 
 * limit the preamplifier to about 1 GHz
 * The band-limit capacitors go to ground, not across the pair, so they also absorb the latch's common-mode kickback.
-XCbandp prep gnd cap_cmim w=2.1u l=2.1u $ with the latch and XCneu loads, 0.89 GHz at typical in reset
+XCbandp prep gnd cap_cmim w=2.1u l=2.1u $ with the latch, cascode and XCneu loads, 0.78 GHz at typical in reset
 XCbandn pren gnd cap_cmim w=2.1u l=2.1u $ as XCbandp
 
 * evaluate in a StrongARM latch while clkb is high
@@ -85,6 +115,9 @@ XCneun pren clkb cap_cmim w=1.4u l=1.4u $ as XCneup
 Cwire_ina ina gnd 3f
 Cwire_inb inb gnd 3f
 Cwire_emit emit gnd 3f
+Cwire_ca ca gnd 2f
+Cwire_cb cb gnd 2f
+Cwire_vcas vcas gnd 1f
 Cwire_top top gnd 2f
 Cwire_prep prep gnd 3f
 Cwire_pren pren gnd 3f

@@ -88,10 +88,13 @@ core.
      - With 2.5 mA followers the chain compresses near -20 dBm, not
        -16 dBm.
      - low
-     - The model will take the IF stage and follower large-signal transfer
-       from a block bench.
-     - Not built yet: the model is on the pending list, and the stretch row
-       p1db is pending with it.
+     - The model takes the quad's and the IF chain's large-signal transfer
+       from block benches at the corner (doc/model.md).
+     - Row p1db (stretch) from the model bench: -23.0 dBm at tt, the
+       followers clipping first, printed as unmet and listed in
+       signoff/pending. ``make compression`` on 2026-12-20 swept the RF from
+       -35 dBm to -5 dBm on transistors at tt: the model stayed 0.12 dB to
+       0.26 dB under them, and both put the 1 dB point near -23 dBm.
    * - R9
      - Three poles at 11 GHz give 1.6 dB of droop at 4 GHz.
      - medium
@@ -107,12 +110,14 @@ core.
        Output noise near 0.7 mV rms in the comparator's bandwidth could make
        both passes reject the right code.
      - medium
-     - Not fixed in the logic. The .noise estimate and a noise model of the
-       search were added to the budget (below). A majority vote over three
-       clocks would cut the search's exposure but make the search 38 cycles
-       long, 2.7 times the CPU time of every long bench.
-     - noise bench (out_noise_nv), comparator bench (noise_uv) and
-       ``make trim-noise``. Still open, and listed in signoff/pending.
+     - Not fixed. A band narrow enough for the noise (under 0.392 mV rms)
+       cannot settle a trial step to 1% in the 2 ns before the latch, and a
+       repeated last decision would add two cycles to every long run. Three
+       attempts are recorded in doc/attempts/decision_noise.md.
+     - Model bench at tt (decision noise 0.525 mV rms from the noise bench and
+       the comparator's band and own noise, run build/lead/model_tt of
+       2026-12-20, extracted core) and ``make trim-noise``: 0.064% of parts
+       over 4 mV against 0.01%. Unmet, listed in signoff/pending.
 
 Review of the first-cut circuit
 -------------------------------
@@ -191,7 +196,83 @@ in this table is from the schematic of the first cut.
        is planned in bias, which stays schematic.
      - ``signoff run signoff/ember_core.toml``: DRC clean, LVS match, the
        quad_uncrossed layout fault caught by lvs, SIGNOFF PASS in the clean-clone CI run of 2026-12-20. Every locked row of ember_mixer was met on the extracted core in the same run (README). Met.
+   * - X7
+     - The comparator's own offset (3.7 mV sigma, one device a side) clamps a
+       pass at a rail inside the DAC's range. A part needing -58 mV at fast
+       ended pass A at code 0 and was rejected, though code 2 trims it.
+     - medium
+     - trim_sat rises only when both passes end at the same rail. The
+       preamplifier pair is eight separate instances a side under one
+       cascode a side (without the cascodes the band fell to 0.2 GHz and the
+       search no longer settled). The follower's Nx = 8, the long PMOS of the
+       DAC reference and a 2.2% lower DAC current narrowed the step spread
+       from 1.19 to 1.14, which raised the range at slow from 62.6 mV to
+       65.4 mV.
+     - Logic bench (capture-range, rail and trim_sat cases with the
+       comparator's offset at plus and minus 3.9 mV, row logic_bench), trim
+       bench, comparator_offset bench. The capture range is 59.0 mV at slow,
+       85 °C (60.3 mV at -20 °C, at least 64 mV at tt and fast), 1 mV short
+       of the plan after three recorded attempts
+       (doc/attempts/capture_range.md). Listed in signoff/pending.
 
+
+Findings of the model, flow and datasheet runs
+----------------------------------------------
+
+The model bench, the logic's flow and the datasheet's runs of 2026-12-20
+turned up four more cases. They come from those runs, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - F1
+     - Only 0.32 V peak differential of LO reaches the LO pair at 27 GHz at
+       tt, where the plan budgets at least 0.4 V. The switching factor is
+       0.486 against 2/pi.
+     - low
+     - None. The gain holds 12 dB with 1.8 dB to spare at the worst crossing.
+     - Model bench, mixing block (build/runs/model/tt, extracted core).
+       Open, no row.
+   * - F2
+     - The trimmed offset drifts with temperature. With the 27 °C code held,
+       the five samples moved by -1.3 mV to +20.0 mV between -20 °C and
+       85 °C, 0.35 to 0.38 times their untrimmed offset, because the
+       mismatch offset grows with absolute temperature while the DAC step is
+       flat.
+     - medium
+     - None. The specification sets no limit on it, and a step that follows
+       temperature would move trim_range and trim_lsb at the temperature
+       ends. The datasheet reports it.
+     - ``make drift`` (5 samples at tt, DC, LO at rest, circuit of commit
+       d61e901, extracted core). Reported.
+   * - F3
+     - The routed trim logic drives dac 0.98 ns after the clock at the flow's
+       slow library (0.33 ns of it the clock tree), where co-simulation uses
+       0.3 ns. The cascoded preamplifier then settles a trial step to about
+       4% at slow before the latch.
+     - medium
+     - None yet. A bound of 0.7 ns failed in the flow by 0.33 ns. The slow
+       library (1.08 V, 125 °C) is slower than the macro's slow corner
+       (1.14 V, -20 °C), so the real margin lies between the two figures.
+     - Flow bench (row logic_slack) and ``model/trim_search.py --settling
+       0.038``: 0.3% of parts over 4 mV without noise. Listed in
+       signoff/pending as dac_settling.
+   * - F4
+     - The flow could not time the comparator's decision at the 1.8 ns that
+       the comparator_delay row allowed: the path from cmp missed by 0.2 ns
+       at the slow library.
+     - medium
+     - The search logic prepares both next codes and lets cmp drive only a
+       final select, and the row was tightened to 1.5 ns, which the
+       comparator meets with 0.3 ns to spare. The tester raises trim_en
+       1.1 ns before the first edge, for the registers' recovery time.
+     - Rows comparator_delay and logic_slack. Met.
 
 Results of the make targets
 ---------------------------

@@ -156,3 +156,70 @@ A staged transient repeated a failed run
    they are. After a failed stage, ``resume`` started a new transient from the
    operating point, up to four times. Each stage now resumes only when the
    one before reached its end.
+
+Eight preamplifier instances stopped the search from settling
+   With eight separate instances a side, the comparator's offset fell from
+   4.2 mV to 1.2 mV, but the sixteen collectors' substrate capacitance took
+   the preamplifier's band from 0.885 GHz to 0.198 GHz at tt. The trim
+   bench at tt then left up to 3.99 mV after the hand-over, where one device
+   a side left 1.59 mV, because a trial step no longer settled before the
+   latch. One cascode device a side now isolates the pair's collectors, and
+   the band is 0.78 GHz at tt with the same offset.
+
+Sixteen instances a side gained little
+   Sixteen cascoded instances a side left a sigma of 1.22 mV at 85 °C, not
+   the 1.0 mV that averaging alone predicts, because the load resistors'
+   mismatch then counts, and their input capacitance behind the swap
+   switches took the band to 0.41 GHz at slow. Eight were kept.
+
+The trim range at slow fell short of the capture range
+   With one DAC step spread of 1.19 between fast and slow, the range at slow
+   could not give 60 mV of capture range with any comparator. A DC run of the
+   step chain split the spread into the followers' gain into 50 ohm, the IF
+   stage and the DAC current. The followers went to Nx = 8 and the DAC
+   reference's VBE mirror to l = 4 um, whose drain sits 0.46 V further from
+   vcc at fast than at slow.
+
+Model parameters from a held LO pair were wrong
+   The model's first split took the RF divider and the quad's 28 GHz
+   transconductance from .ac with the LO pair held (divider 0.963) and the
+   switching factor from a DC step alone. The two errors cancelled within
+   0.5 dB, which would have hidden a wrong model. With the LO running the
+   divider is 0.797, and the mixing block now takes the divider and the
+   conversion transconductance from a transient with the LO on.
+
+A held level silently not applied
+   In a model block deck, an alter placed after a .noise analysis found no
+   vector, because the current plot had changed. ngspice printed an error,
+   kept the old value and still exited 0. Every block deck now alters before
+   it changes analysis, and the model bench fails on any error line in a log.
+
+DAC step read high from 2 ns slots
+   The model's first DAC block held each code for 2 ns, as the dac bench
+   does, and read 2.75 mV at the carry at tt, against 2.27 mV from one
+   operating point a code, because the output still moved by a few tenths of
+   a mV at the end of the slot. The model takes the step from operating
+   points. The dac bench's largest step at tt (2.27 mV at -20 °C, 2.29 mV
+   at 85 °C) agrees with the model's 2.27 mV, because the bench reads each
+   code in a window after 1.2 ns of settling.
+
+The comparator's decision could not be timed at 1.8 ns
+   Synthesis put cmp five gates from the registers, and at the 1.8 ns that
+   the comparator_delay row allowed the path missed by 0.8 ns. The search
+   now prepares both next codes, cmp drives one final mux in a kept
+   submodule, and the row holds 1.5 ns.
+
+The flow ran on one core under signoff
+   signoff sets OMP_NUM_THREADS=1 for ngspice, and nproc obeys it, so the
+   flow took one core. flow/run.sh counts cores without that variable.
+
+Icarus reported a concatenation as unknown
+   In Icarus 13, $isunknown over a concatenation of known signals returned 1,
+   so the logic bench's comparator model never decided. Each signal is
+   tested on its own.
+
+Runs on a tree ahead of the committed circuit
+   The datasheet's first IF sweep ran on a working tree with uncommitted
+   circuit changes and gave 16.17 dB against the 15.61 dB of the CI run it
+   was to be set beside. Datasheet runs are made on a clean export of a
+   named commit.

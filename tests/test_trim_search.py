@@ -46,3 +46,13 @@ def test_noise_widens_the_residual():
     quiet = np.abs(trim_search.residual(offset, zero, 2.2, 0.0, rng)).max()
     noisy = np.abs(trim_search.residual(offset, zero, 2.2, 1.0, rng)).max()
     assert quiet <= 2.2 < noisy
+
+
+def test_unsettled_step_flips_a_close_decision():
+    print("settling: trial 16 sits 0.3 mV under zero right after code 32 at +15.7 mV")
+    rng = np.random.default_rng(1)
+    offset = np.array([15.2])
+    settled_a, _ = trim_search.passes(offset, 0.0, 1.0, 0.0, rng)
+    late_a, _ = trim_search.passes(offset, 0.0, 1.0, 0.0, rng, settling=0.1)
+    assert settled_a[0] == 16
+    assert late_a[0] == 15

@@ -154,6 +154,8 @@ Other targets, none of them part of CI:
 | `make crossings` | the seven short benches (conversion, flatness, dac, vce, lo_peak, comparator, offset_dc) once at each of the 96 process crossings, with the worst of every figure, its corner and its budget written to build/crossings/table.md (about 6 CPU-hours, about 70 minutes on this machine at five runs at once) |
 | `make solver-check` | conversion, trim and chip at tt with the committed solver settings and again with gear, reltol 1e-4 and a 1 ps step, with each figure's difference (about 35 minutes on two cores) |
 | `make trim-noise` | the model of the search with noisy decisions |
+| `make compression` | the model bench at tt, then the transistor conversion from -35 dBm to -5 dBm against the model (about 4 CPU-minutes) |
+| `make intermod`, `make if-spectrum` | the model bench at tt, then two-tone intermodulation or the IF spectrum to 200 GHz from the model |
 
 `CROSSINGS_JOBS` sets the simulations that `make crossings` runs at once
 (default 6), and you can rerun a few cases in minutes, for example
@@ -172,7 +174,7 @@ in doc/design_review.rst, doc/crossings.md and doc/run_time.rst.
 | top/ | ember_analog (analog blocks and level shifters), trim_logic (the d_cosim bridge to the logic), ember_mixer (the macro) |
 | rtl/ | trim_sar.sv, the two-pass search and mission-mode mux |
 | benches/ | ngspice decks, the bench fixtures and tester model, and the measurement scripts that signoff runs after them |
-| model/ | trim_search.py, the search with noisy decisions |
+| model/ | ember_model.py, the model of gain, IF roll-off, offset, trim and noise (doc/model.md), and trim_search.py, the search with noisy decisions |
 | signoff/ | ember_mixer.toml and ember_core.toml with the locked limits they include, and pending, the list of what is not met or not built |
 | tests/ | pytest tests of the measurement scripts and the model; faults/ holds the planted faults |
 | doc/ | design_review.rst, failures.rst, crossings.md (the process crossings), run_time.rst (the long runs' profile and settings), and the plots with their scripts |

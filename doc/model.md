@@ -1,0 +1,108 @@
+# ember-mixer model
+
+model/ember_model.py describes the mixer as a chain of blocks, each with a parameter taken from its own block bench at the corner being judged. The RF source drives the pins through a divider, the quad turns the pin voltage into a differential collector current, the LO pair switches that current with a finite transition, and the mixer loads, the IF stage and the followers turn the IF product into the output voltage across 100 ohm and 150 fF a pin. None of the parameters is adjusted to the transistor gain. The model bench (benches/model_bench.py) runs the block benches, builds the model, prints its figures and then runs its own transistor conversion to compare.
+
+## Gain
+
+The available-power gain at an IF frequency f is
+
+    G = 4 (R_s / R_out) (D g_m k_rf c_sw R_L A_IF A_fol |H(f)|)^2
+
+with R_s and R_out both 100 ohm. At higher levels g_m and A_IF A_fol are multiplied by their describing-function compression at the quad's input amplitude and at the mixer loads' IF amplitude. H(f) holds three real poles. The table gives each parameter with its block bench and its value at tt (run build/runs/model/tt, 2026-12-20).
+
+| Parameter | Meaning | Block bench | tt |
+|---|---|---|---|
+| D | RF pin voltage over the source EMF at 28 GHz, LO running | mixing.sp | 0.797 |
+| g_m | quad transconductance at DC, differential current over pin voltage, LO pair held | quad.sp | 41.3 mS |
+| k_rf | quad transconductance at 28 GHz while switching, over g_m | mixing.sp | 1.052 |
+| c_sw | IF product over the switched current (2/pi for a square wave) | mixing.sp | 0.486 |
+| R_L | mixer load a side, mid-band | if_chain.sp | 119.2 ohm |
+| A_IF | IF stage, mid-band | if_chain.sp | 2.162 |
+| A_fol | followers into the IF load, mid-band | if_chain.sp | 0.752 |
+| poles | mixer loads, IF stage, followers | if_chain.sp | 10.2, 19.1 and 39.6 GHz |
+
+The divider is taken with the LO running because the RF pins load the source far more while the quad switches. An .ac run of the same circuit with the LO pair held (not part of the bench) gave 0.963, which would put the gain 1.6 dB high. The switching factor is 0.486 rather than 2/pi because 0.32 V peak differential of LO reaches the LO pair at 27 GHz. The mixing bench applies an 8 mV DC step across the RF pins alongside the RF tone, so the 27 GHz component of the quad's current measures c_sw and the 1 GHz component measures the conversion transconductance g_m k_rf c_sw.
+
+The mixer loads are held at their own level by voltage sources in quad.sp and mixing.sp, so the sources carry the quad's collector currents. if_chain.sp drives a differential current into the unheld loads instead, sweeps it at DC for the static transfer and runs .ac from 10 MHz to 40 GHz. Every block bench contains the whole ember_analog circuit, at code 32 except in the DAC bench, so each block sits at its own operating point behind its real source and into its real load.
+
+Note that the static transfers differ from the mid-band gains by a few percent (the followers give 0.771 at DC and 0.752 from 200 MHz up, the IF stage 2.197 and 2.162). The .ac response moves below 100 MHz, where the HBTs' self-heating (a thermal time constant near 5 ns) still follows the signal, and a 1 GHz IF does not see it. The model therefore takes only the shape of each DC transfer and takes the gain from the mid-band fit. The poles are fitted from 0.2 GHz to 8 GHz, twice the top of the IF band, where each stage fits a single pole within 0.13 dB. Above 8 GHz the poles are an extrapolation.
+
+## Compression and spectra
+
+Compression comes from two static transfers: the quad's current against the pin voltage and the IF output against the mixer loads' differential voltage. The followers limit first, at 0.233 V peak differential into 100 ohm, and the IF stage at 0.386 V at its own output. At the 1 dB compression point (-23.0 dBm) the IF chain gives 0.75 dB of the loss and the quad 0.24 dB.
+
+For spectra the model runs the chain in time: the quad's spline transfer times a switching waveform, the mixer-load pole, the IF chain's transfer and then its two poles. Only the fundamental of the switching waveform is measured, so its harmonics come from a tanh limiter with the same fundamental. LO lines appear only as mixing products, because the model is balanced.
+
+## Offset and trim
+
+The untrimmed offset is 19.1 mV sigma at tt on the extracted core (`make mismatch`, 200 samples). The model reads the DAC at codes 0, 31, 32 and 63, each from its own operating point, and takes the larger of the mean step and the step at the carry. An earlier version of this block bench held each code for a 2 ns transient slot, as the dac bench does, and read 2.75 mV at the carry at tt against 2.27 mV from operating points, because the output still moved by a few tenths of a mV at the end of the slot. The model therefore uses operating points.
+
+The capture range is the smaller side of the DAC range, less the largest step, less three comparator sigmas (1.31 mV, eight preamplifier instances a side). model/trim_search.py models the search of rtl/trim_sar.sv: code 32 held, pass A straight, pass B swapped with its decisions inverted, six decisions each from the MSB, and the final code (kA + kB + 1) / 2, with 0 and 63 as rails. trim_sat is raised only when both passes end at the same rail. Because each pass stops at the code below the crossing, the noiseless residual reaches one whole step, not half of one. The residual after trim adds the swap residual (0.3 mV), the sampled LO ripple (0.52 mV) and DAC settling (0.2 mV) to it, all aligned.
+
+## Noise
+
+The noise figure is the estimate of benches/noise.sp, run by the model bench: the static noise factor from .noise with the LO pair held switched, times pi^2/4. The decision noise at the comparator combines the output noise density over the preamplifier's 1.57 GHz noise bandwidth with 0.37 mV of the comparator's own (the comparator bench's largest noise_uv). Both are estimates, because ngspice's devices are silent in transient.
+
+## Running the model
+
+The model bench runs at tt in CI, where the rows model_gain (at most 0.5 dB) and p1db (stretch, at least -15 dBm) read it:
+
+    signoff sim signoff/ember_mixer.toml model --corner tt --out build/runs/model/tt
+
+It prints these figures, and writes model.json with the parameters into its run folder.
+
+| Figure | Source | tt, 2026-12-20 |
+|---|---|---|
+| gain_db | model, RF -30 dBm | 16.04 dB |
+| transistor_gain_db | transistors, conversion deck with the extracted core | 16.17 dB |
+| gain_error_db | both | 0.13 dB |
+| p1db_dbm | model | -23.0 dBm (stretch row, unmet) |
+| droop_db | model, IF roll-off from 0.5 GHz to 4 GHz only | 0.83 dB |
+| nf_ssb_db | .noise estimate | 7.89 dB |
+| step_mv, range_mv | model from DAC operating points | 2.27 mV, 70.8 mV |
+| capture_mv | model | 64.6 mV |
+| outside_capture_pct | model, untrimmed parts outside the capture range | 0.071% |
+| residual_mv | model, noiseless search plus the aligned terms | 3.29 mV |
+| decision_noise_mv | .noise estimate | 0.68 mV |
+
+The bench took 56.4 CPU-s and, in a later run beside another simulation, 67.1 CPU-s at tt (user and system time from `/usr/bin/time` around signoff sim, run build/runs/model/tt). The transistor conversion took 21 s to 22 s of it, the mixing transient 17 s to 19 s and the other block benches 14 s to 21 s together. It exits non-zero when ngspice fails, when a log shows a transient operating point or an error, or when a figure or file is missing.
+
+With the planted fault tests/faults/tail_reference_halved.patch applied to a copy of the cells (the mixer tail's reference current halved in bias), the model gave 12.04 dB and the transistors 12.20 dB, against 16.04 dB and 16.17 dB without it. The model follows the tail current because its quad and mixing benches see the halved tail (run build/runs/model/fault, with build/model_fault/fault.toml).
+
+The long records are make targets. Each first runs the model bench at tt into build/model/run and reads its model.json.
+
+| Target | Output | Source |
+|---|---|---|
+| `make compression` | build/model/compression.csv (rf_dbm, transistor_gain_db, model_gain_db) | transistors and model |
+| `make intermod` | build/model/intermod.csv, two tones 10 MHz apart, and IIP3 | model |
+| `make if-spectrum` | build/model/if_spectrum.csv, 10 MHz lines to 200 GHz at RF -30 dBm | model |
+| `make trim-noise` | the search with noisy decisions, case S1 of the second review | model |
+
+## Recorded runs
+
+Every run below was at tt with the extracted core, on 2026-12-20.
+
+`make compression` (started 21:11 UTC, 218 CPU-s) gave these gains. The model stays 0.12 dB to 0.26 dB under the transistors over the whole sweep, and both put the 1 dB point near -23 dBm.
+
+| RF (dBm) | Transistors (dB) | Model (dB) |
+|---|---|---|
+| -35 | 16.29 | 16.16 |
+| -30 | 16.17 | 16.04 |
+| -25 | 15.78 | 15.61 |
+| -20 | 14.31 | 14.09 |
+| -15 | 10.61 | 10.34 |
+| -10 | 5.83 | 5.58 |
+| -5 | 0.88 | 0.62 |
+
+`make intermod` (model) gave IIP3 = -13.3 dBm per tone from the lowest level (-45 dBm a tone), where the third-order products rise 3 dB a dB. Above -25 dBm the extrapolated figure moves as the followers limit.
+
+`make if-spectrum` (model) gave the IF at -13.97 dBm for RF at -30 dBm. The strongest other lines were RF + LO at 55 GHz (-29.2 dBc), the IF's third harmonic at 3 GHz (-45.6 dBc), 3LO - RF at 53 GHz (-64.4 dBc) and 3RF - LO at 57 GHz (-64.5 dBc).
+
+`make trim-noise` (model, 2,000,000 parts, seed 1) ran case S1: the largest step of 2.45 mV, decision noise of 0.58 mV rms, offsets spread evenly over the 60 mV capture range, comparator offsets of 1.31 mV sigma, and the other terms (1.02 mV) at their worst. The share of parts over 4 mV is 0.108%, not under 0.01%, so the case is unmet. Without decision noise no part exceeds 4 mV (largest residual 2.45 mV). The share falls to 0.01% at 0.392 mV rms of decision noise. The model bench's own estimate from the extracted core is 0.68 mV (output noise 14.3 nV/√Hz), and `python3 model/trim_search.py --sigma-mv 0.677` gives 0.22% over 4 mV for it. No part was flagged by trim_sat.
+
+## Limits of the model
+
+- Every parameter comes from typical-corner runs in CI. The bench can run at other corners, but no row reads it there.
+- The switching harmonics in the spectra are assumed, and the poles above 8 GHz are extrapolated, so lines above the IF band are estimates.
+- Mismatch is not modelled: the untrimmed offset is the recorded sigma, and the model shows no LO feedthrough.
+- The compression of the RF input divider with level is not modelled. The divider is taken at -30 dBm.
