@@ -73,9 +73,9 @@ def outcome(arguments, sigma_mv):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Residual offset of the two-pass trim search with noisy decisions")
     parser.add_argument("--step-mv", type=float, default=2.45, help="largest trim step")
-    parser.add_argument("--sigma-mv", type=float, default=0.58, help="decision noise, rms")
-    parser.add_argument("--comparator-sigma-mv", type=float, default=1.31)
-    parser.add_argument("--capture-mv", type=float, default=60.0, help="IF offsets drawn evenly up to this")
+    parser.add_argument("--sigma-mv", type=float, default=0.525, help="decision noise, rms (model bench at tt)")
+    parser.add_argument("--comparator-sigma-mv", type=float, default=1.16)
+    parser.add_argument("--capture-mv", type=float, default=59.0, help="IF offsets drawn evenly up to this")
     parser.add_argument("--other-mv", type=float, default=0.3 + 0.52 + 0.2,
                         help="swap residual, sampled LO ripple and DAC settling, taken as aligned")
     parser.add_argument("--settling", type=float, default=0.0,

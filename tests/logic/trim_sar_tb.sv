@@ -3,8 +3,8 @@
 
 module trim_sar_tb;
 
-    localparam real    COMPARATOR_SIGMA_MV = 1.31;
-    localparam integer NOISE_UV = 250;
+    localparam real    COMPARATOR_SIGMA_MV = 1.40;
+    localparam integer NOISE_UV = 525;
     localparam integer DONE_EDGE = 15;
 
     logic       clk = 1'b0;
@@ -105,7 +105,7 @@ module trim_sar_tb;
     // step, and rise for every part beyond the range by more than the
     // comparator's offset. Short of that, at the top rail one pass can stop at
     // code 62 while the held code 63 still leaves less than the comparator's
-    // offset. Both bounds keep 1 mV for the decision noise (4 sigma).
+    // offset. Both bounds keep 1 mV for the decision noise (0.525 mV rms).
     task automatic sweep_range(input real step_mv, input real comparator_mv, input integer seed);
         real    range_mv;
         real    offset_mv;
@@ -251,8 +251,8 @@ module trim_sar_tb;
             sweep_comparator(steps_mv[i], 52.6, seed + 2400);
 
             $display("trim_sar_tb: step %0.2f mV, capture range", steps_mv[i]);
-            sweep_capture(steps_mv[i], 3.9, seed + 3000);
-            sweep_capture(steps_mv[i], -3.9, seed + 4000);
+            sweep_capture(steps_mv[i], 3.0 * COMPARATOR_SIGMA_MV, seed + 3000);
+            sweep_capture(steps_mv[i], -3.0 * COMPARATOR_SIGMA_MV, seed + 4000);
 
             $display("trim_sar_tb: step %0.2f mV, hand-over", steps_mv[i]);
             hand_over(-27.4, steps_mv[i], 2.0, seed + 5000);

@@ -37,11 +37,11 @@ For spectra the model runs the chain in time: the quad's spline transfer times a
 
 The untrimmed offset is 19.1 mV sigma at tt on the extracted core (`make mismatch`, 200 samples). The model reads the DAC at codes 0, 31, 32 and 63, each from its own operating point, and takes the larger of the mean step and the step at the carry. An earlier version of this block bench held each code for a 2 ns transient slot, as the dac bench does, and read 2.75 mV at the carry at tt against 2.27 mV from operating points, because the output still moved by a few tenths of a mV at the end of the slot. The model therefore uses operating points.
 
-The capture range is the smaller side of the DAC range, less the largest step, less three comparator sigmas (1.31 mV, eight preamplifier instances a side). model/trim_search.py models the search of rtl/trim_sar.sv: code 32 held, pass A straight, pass B swapped with its decisions inverted, six decisions each from the MSB, and the final code (kA + kB + 1) / 2, with 0 and 63 as rails. trim_sat is raised only when both passes end at the same rail. Because each pass stops at the code below the crossing, the noiseless residual reaches one whole step, not half of one. The residual after trim adds the swap residual (0.3 mV), the sampled LO ripple (0.52 mV) and DAC settling (0.2 mV) to it, all aligned.
+The capture range is the smaller side of the DAC range, less the largest step, less three comparator sigmas (1.16 mV at tt, eight cascoded preamplifier instances a side, from the comparator_offset bench). model/trim_search.py models the search of rtl/trim_sar.sv: code 32 held, pass A straight, pass B swapped with its decisions inverted, six decisions each from the MSB, and the final code (kA + kB + 1) / 2, with 0 and 63 as rails. trim_sat is raised only when both passes end at the same rail. Because each pass stops at the code below the crossing, the noiseless residual reaches one whole step, not half of one. The residual after trim adds the swap residual (0.3 mV), the sampled LO ripple (0.52 mV) and DAC settling (0.2 mV) to it, all aligned.
 
 ## Noise
 
-The noise figure is the estimate of benches/noise.sp, run by the model bench: the static noise factor from .noise with the LO pair held switched, times pi^2/4. The decision noise at the comparator combines the output noise density over the preamplifier's 1.57 GHz noise bandwidth with 0.37 mV of the comparator's own (the comparator bench's largest noise_uv). Both are estimates, because ngspice's devices are silent in transient.
+The noise figure is the estimate of benches/noise.sp, run by the model bench: the static noise factor from .noise with the LO pair held switched, times pi^2/4. The decision noise at the comparator combines the output noise density over the preamplifier's noise bandwidth with the preamplifier's own noise referred to its input. The comparator block deck (benches/model/comparator.sp) takes the bandwidth from the integral of the squared .ac response and the own noise from .noise, with the latch in reset. Both are estimates, because ngspice's devices are silent in transient.
 
 ## Running the model
 
@@ -98,7 +98,7 @@ Every run below was at tt with the extracted core, on 2026-12-20.
 
 `make if-spectrum` (model) gave the IF at -13.97 dBm for RF at -30 dBm. The strongest other lines were RF + LO at 55 GHz (-29.2 dBc), the IF's third harmonic at 3 GHz (-45.6 dBc), 3LO - RF at 53 GHz (-64.4 dBc) and 3RF - LO at 57 GHz (-64.5 dBc).
 
-`make trim-noise` (model, 2,000,000 parts, seed 1) ran case S1: the largest step of 2.45 mV, decision noise of 0.58 mV rms, offsets spread evenly over the 60 mV capture range, comparator offsets of 1.31 mV sigma, and the other terms (1.02 mV) at their worst. The share of parts over 4 mV is 0.108%, not under 0.01%, so the case is unmet. Without decision noise no part exceeds 4 mV (largest residual 2.45 mV). The share falls to 0.01% at 0.392 mV rms of decision noise. The model bench's own estimate from the extracted core is 0.68 mV (output noise 14.3 nV/√Hz), and `python3 model/trim_search.py --sigma-mv 0.677` gives 0.22% over 4 mV for it. No part was flagged by trim_sat.
+`make trim-noise` (model, 2,000,000 parts, seed 1) runs case S1: the largest step of 2.45 mV, offsets spread evenly over the capture range, and the other terms (1.02 mV) at their worst. Without decision noise no part exceeds 4 mV (largest residual 2.45 mV), and the share over 4 mV reaches 0.01% at 0.392 mV rms of decision noise. With the cascoded comparator the model bench puts the decision noise at 0.525 mV rms at tt (run build/lead/model_tt of 2026-12-20, extracted core: 14.3 nV/√Hz at the IF over the comparator's 0.97 GHz noise bandwidth, and 0.28 mV of its own), and `python3 model/trim_search.py --sigma-mv 0.525 --comparator-sigma-mv 1.16 --capture-mv 59` leaves 0.064% of parts over 4 mV, with none flagged by trim_sat. The case is unmet (doc/attempts/decision_noise.md).
 
 ## Limits of the model
 
