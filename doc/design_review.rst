@@ -160,7 +160,7 @@ in this table is from the schematic of the first cut.
      - The DAC reference is a PTAT current and a VBE current, both over
        rppd, mixed 28:72 so that it follows 1/rppd and is flat with
        temperature, and the IF gain after the DAC is a resistor ratio.
-     - ``make crossings`` (dac). At all 96 crossings the range is 62.6 mV to 74.3 mV (worst ss, resistors wcs, capacitors bcs, HBT wcs, 2.375 V, -20 °C), the largest step at most 2.42 mV (ff, bcs, 2.625 V, -20 °C), and the smallest step 1.87 mV (doc/crossings.md). Met, with 0.6 mV and 0.03 mV of margin to the budget.
+     - ``make crossings`` (dac). At all 96 crossings the range is 62.6 mV to 74.3 mV (worst ss, resistors wcs, capacitors bcs, HBT wcs, 2.375 V, -20 °C), the largest step at most 2.42 mV (ff, bcs, 2.625 V, -20 °C), and the smallest step 1.87 mV (doc/crossings.md). Met, with 0.6 mV and 0.03 mV of margin to the budget. After the change of X7 the ten worst crossings were rerun: range 65.4 mV, largest step 2.42 mV.
    * - X3
      - One chip run cost 1,566 CPU-s at tt, CI 465 CPU-minutes.
      - high
@@ -170,7 +170,7 @@ in this table is from the schematic of the first cut.
        the trapezoidal method at reltol 1e-3 with a 3 ps step and
        ``set xtrtol=7``, on a shorter timeline (69.5 ns for chip, 66.5 ns for
        trim).
-     - ``make solver-check`` and the CPU table in the README. One chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s, each run alone on the final circuit (runs build/lead/chipnk and build/lead/trimnk of 2026-12-20). ``make solver-check`` on the final circuit passed on 2026-12-20: against gear, reltol 1e-4 and 1 ps, the conversion gain differed by -0.015 dB, the chip gain by -0.025 dB, the trim offsets by 0.011 mV and 0.013 mV, and the found code (32) was the same. The two clean-clone CI runs took 127 and 169 CPU-minutes, with a trim run averaging 362 s and 423 s (README). The whole CI is within its 180 CPU-minutes. The long-run target of about 6 CPU-minutes is met alone and in the first CI run, not in the second, and stays listed in signoff/pending as long_run_cpu.
+     - ``make solver-check`` and the CPU table in the README. One chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s, each run alone on the final circuit (runs build/lead/chipnk and build/lead/trimnk of 2026-12-20). ``make solver-check`` on the final circuit passed on 2026-12-20: against gear, reltol 1e-4 and 1 ps, the conversion gain differed by -0.015 dB, the chip gain by -0.025 dB, the trim offsets by 0.011 mV and 0.013 mV, and the found code (32) was the same. The two clean-clone CI runs took 127 and 169 CPU-minutes, with a trim run averaging 362 s and 423 s (README). The clean-clone CI run of commit 930a3e8, with the model, flow and fault benches added and the dac and vce benches made cheaper, took 142 CPU-minutes, with a trim run averaging 341 s (largest 403 s) and a chip run 384 s. The whole CI is within its 180 CPU-minutes. The long-run target of about 6 CPU-minutes is not met by every run and stays listed in signoff/pending as long_run_cpu.
    * - X4
      - The noise bench added 3.01 dB for the image on top of pi^2/4 and
        printed 11.3 dB.
@@ -237,11 +237,12 @@ turned up four more cases. They come from those runs, not from a review.
        0.486 against 2/pi.
      - low
      - None. The gain holds 12 dB with 1.8 dB to spare at the worst crossing.
-     - Model bench, mixing block (build/runs/model/tt, extracted core).
+     - Model bench, mixing block, in the clean-clone CI run of commit
+       930a3e8 (extracted core).
        Open, no row.
    * - F2
      - The trimmed offset drifts with temperature. With the 27 °C code held,
-       the five samples moved by -1.3 mV to +20.0 mV between -20 °C and
+       the five samples moved by -11.1 mV to +20.4 mV between -20 °C and
        85 °C, 0.35 to 0.38 times their untrimmed offset, because the
        mismatch offset grows with absolute temperature while the DAC step is
        flat.
@@ -249,8 +250,8 @@ turned up four more cases. They come from those runs, not from a review.
      - None. The specification sets no limit on it, and a step that follows
        temperature would move trim_range and trim_lsb at the temperature
        ends. The datasheet reports it.
-     - ``make drift`` (5 samples at tt, DC, LO at rest, circuit of commit
-       d61e901, extracted core). Reported.
+     - ``make drift`` (5 samples at tt, DC, LO at rest, commit 930a3e8,
+       extracted core). Reported in doc/datasheet.md.
    * - F3
      - The routed trim logic drives dac 0.98 ns after the clock at the flow's
        slow library (0.33 ns of it the clock tree), where co-simulation uses
@@ -278,16 +279,17 @@ Results of the make targets
 ---------------------------
 
 ``make mismatch`` ran 200 samples of the offset_dc bench at tt with the LO at
-rest and code 32, on the extracted core with the other blocks as schematics,
-on 2026-12-20 after the bias change of X1 (run build/mismatch). The signed
-offset ranged from -50.1 mV to +55.2 mV with a sigma of 19.1 mV. The first cut
-gave 16.5 mV. The offset at the IF grows with the gain after the quad, and the
-typical gain rose from 14.5 dB to 16.2 dB (schematic) to hold 12.5 dB at the
-crossings. The smallest trim range at the crossings, 62.6 mV a side, is
-3.3 sigma, where the plan had 4.6 sigma. About 0.1% of parts would need more
-range than the DAC has, and the capture range of the search (the next review
-item) narrows it further. This is recorded here as a yield risk, with no row
-of the specification on it.
+rest and code 32, on the extracted core with the other blocks as schematics.
+On 2026-12-20, after the bias change of X1 (run build/mismatch), the signed
+offset ranged from -50.1 mV to +55.2 mV with a sigma of 19.1 mV, against
+16.5 mV for the first cut, because the offset at the IF grows with the gain
+after the quad and the typical gain rose from 14.5 dB to 16.2 dB. After the
+followers went to Nx = 8 for X7, the same target at commit 930a3e8 gave
+19.9 mV (-53.0 mV to +56.5 mV). The smallest trim range, 65.4 mV at slow, is
+3.3 sigma, where the plan had 4.6 sigma, so about 0.1% of parts need more
+range than the DAC has. The smallest capture range, 59.0 mV at slow and
+85 °C, is 3.0 sigma. This is recorded here as a yield risk, with no row of the
+specification on it.
 
 The trim bench ran once with 5 fixed-seed mismatch samples at the crossing
 with the largest step (ff, resistors, capacitors and HBTs bcs, 2.625 V,
@@ -297,13 +299,14 @@ to 41. The offset before the search was 3.5 mV to 40.6 mV and after the
 hand-over 0.31 mV to 2.02 mV, within the 4 mV limit.
 
 ``make trim-noise`` runs model/trim_search.py, a model of the two-pass search
-with a Gaussian error on each decision, over 200,000 offsets a case. The noise
-at the comparator is taken as 0.58 mV rms: the noise bench gives 11.6 nV/√Hz
-differential at the IF pins at tt in the second clean-clone CI run of 2026-12-20, schematic (0.46 mV rms in the preamplifier's 1.57 GHz
-noise bandwidth), and the comparator bench gives 0.28 mV to 0.37 mV of its own.
-With the other residual terms (LO ripple, swap residual, DAC settling, 1.02 mV
-in all) added at their worst, 0.006% of parts exceed 4 mV at a 1.95 mV step,
-0.03% at 2.21 mV and 0.11% at 2.45 mV. The largest residual from the search
-alone is 3.52 mV. Because the two passes are averaged, a wrong decision moves
-the result by at most half a step, so the 4% of the second review is not
-reached, but the budget no longer holds with margin at the largest step.
+with a Gaussian error on each decision and, optionally, a first-order
+settling error, over 2,000,000 parts with offsets spread over the capture
+range. With the cascoded comparator the model bench puts the decision noise
+at 0.525 mV rms at tt (the IF's 14.3 nV/√Hz over the comparator's 0.97 GHz
+noise bandwidth, and 0.28 mV of the comparator's own; run build/lead/model_tt
+of 2026-12-20, extracted core). With the other residual terms (LO ripple,
+swap residual, DAC settling, 1.02 mV in all) at their worst and a 2.45 mV
+step, 0.064% of parts end over 4 mV and the largest residual is 3.75 mV.
+Because the two passes are averaged, a wrong decision moves the result by
+at most half a step, so the 4% of the second review is not reached, but
+case S1's 0.01% is not met (doc/attempts/decision_noise.md).

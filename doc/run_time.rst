@@ -262,6 +262,36 @@ fast ones by less than the scatter, and a run can exceed it on a slower or
 busier machine. The total leaves about 53 CPU-minutes of the 180 for those
 items and for the model, flow and fault benches still to come.
 
+Short benches made cheaper
+--------------------------
+
+Two short benches were cut to make room for the model, flow and fault
+benches, each checked at one corner on 2026-12-20 against its old settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Old and new settings
+     - CPU a run
+     - Figures
+   * - dac
+     - gear with reltol 1e-4 and a 20 ps step; gear with reltol 1e-3 and a
+       50 ps step
+     - 92 s and 31 s (fast, -20 °C)
+     - range, largest and smallest step within 0.0002 mV, at fast and slow
+   * - vce
+     - gear with reltol 1e-4 and a 1 ps step; trap with reltol 1e-3 and a
+       2 ps step
+     - 125 s and 84 s (slow, -20 °C)
+     - largest VCE 1.6 mV lower (1.3827 V against 1.3843 V), with 0.117 V
+       left to the limit
+
+The dac bench reads each code after 1.2 ns of settling, so its figures do not
+depend on the step. The dac_bits_swapped fault reruns the dac bench at every
+corner and both temperature ends, six runs, which the cheaper deck also
+serves.
+
 What was tried and not kept
 ---------------------------
 

@@ -27,46 +27,61 @@ the code is a pin.
 
 ## Results
 
-Every figure below comes from the clean-clone CI runs of 2026-12-20 at commits
-7bcfa73 and 3e1fd3d, which gave the same figures to the last digit (`bash
-.ci/run` with an empty HOME, which runs `signoff run` on signoff/ember_core.toml
-and signoff/ember_mixer.toml). Between the two commits only documents and the
-make targets' own scripts changed. The core (mixer core and
-first IF stage) is simulated as its layout extraction, capacitance only. Every
-other block is its schematic. signoff's table words every ember_mixer row "met
-on the schematic" because the configuration is of kind models, and its notes
-list the blocks simulated from their netlists, which exclude ember_core. Each
-row holds at tt, slow and fast. Rows marked with both temperature ends also ran
-at -20 °C and 85 °C at each corner, and rows with samples ran five fixed-seed
-mismatch samples a corner.
+Every figure below comes from the clean-clone CI run of 2026-12-20 at commit
+930a3e8 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
+signoff/ember_core.toml and signoff/ember_mixer.toml). Both ended SIGNOFF PASS.
+The core (mixer core and first IF stage) is simulated as its layout
+extraction, capacitance only. Every other block is its schematic. signoff's
+table words every ember_mixer row "met on the schematic" because the
+configuration is of kind models, and its notes list the blocks simulated from
+their netlists, which exclude ember_core. Each row holds at tt, slow and fast.
+Rows marked with both temperature ends also ran at -20 °C and 85 °C at each
+corner, and rows with samples ran five fixed-seed mismatch samples a corner.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| conversion_gain | at least 12 dB | 14.20 dB | slow | 14.20 to 16.92 dB |
-| if_flatness (both ends) | at most 3 dB | 1.47 dB | slow, 85 °C | 0.90 to 1.47 dB |
-| lo_feedthrough (samples) | at most -30 dBm | -35.0 dBm | fast, sample 4 | -60.0 to -35.0 dBm |
+| conversion_gain | at least 12 dB | 14.88 dB | slow | 14.88 to 17.40 dB |
+| if_flatness (both ends) | at most 3 dB | 1.60 dB | slow, 85 °C | 0.98 to 1.60 dB |
+| lo_feedthrough (samples) | at most -30 dBm | -35.6 dBm | fast, sample 4 | -60.7 to -35.6 dBm |
 | power | at most 60 mW | 45.1 mW | tt | |
-| trim_offset (samples) | at most 4 mV | 2.23 mV | tt, sample 1 | 0.11 to 2.23 mV |
-| offset_before_trim (samples, reported) | none | 60.9 mV | | 2.57 to 60.9 mV |
-| trim_range (both ends) | at least 60 mV | 62.6 mV | slow, -20 °C | 62.6 to 74.3 mV |
-| trim_lsb (both ends) | at most 2.5 mV | 2.40 mV | fast, -20 °C | 2.04 to 2.40 mV |
-| trim_monotonic (both ends) | at least 0 mV | 1.87 mV | slow, -20 °C | 1.87 to 2.29 mV |
-| function_tt | at least 12 dB | 15.61 dB | tt | |
-| function | at least 12 dB | 14.20 dB | slow | 14.20 to 16.92 dB |
-| vce_max (both ends) | at most 1.5 V | 1.384 V | slow, -20 °C | 1.231 to 1.384 V |
-| noise_figure (stretch, an estimate from .noise) | at most 14 dB | 7.90 dB | tt | |
-| model_gain, logic_bench, logic_slack, logic_routing | | not built yet | | listed in signoff/pending |
-| p1db (stretch) | at least -15 dBm | not built yet | | listed in signoff/pending |
+| trim_offset (samples) | at most 4 mV | 1.75 mV | fast, sample 1 | 0.09 to 1.75 mV |
+| offset_before_trim (samples, reported) | none | 62.7 mV | | 2.64 to 62.7 mV |
+| trim_range (both ends) | at least 60 mV | 65.4 mV | slow, -20 °C | 65.4 to 75.2 mV |
+| trim_lsb (both ends) | at most 2.5 mV | 2.42 mV | fast, -20 °C | 2.14 to 2.42 mV |
+| trim_monotonic (both ends) | at least 0 mV | 1.95 mV | slow, 85 °C | 1.95 to 2.34 mV |
+| function_tt | at least 12 dB | 16.18 dB | tt | |
+| function | at least 12 dB | 14.88 dB | slow | 14.88 to 17.40 dB |
+| vce_max (both ends) | at most 1.5 V | 1.383 V | slow, -20 °C | 1.228 to 1.383 V |
+| model_gain (tt) | at most 0.5 dB | 0.13 dB | tt | model 16.05 dB, transistors 16.18 dB |
+| p1db (stretch, model, tt) | at least -15 dBm | -23.0 dBm, unmet | tt | listed in signoff/pending |
+| noise_figure (stretch, an estimate from .noise) | at most 14 dB | 7.89 dB | tt | |
+| logic_bench | 0 | 0 failures | | 15,465 checks |
+| logic_slack | at least 0 ns | 0.05 ns | slow library, setup at dac | |
+| logic_routing | 0 | 0 violations | | |
 
-The chip bench found code 32 at each corner, and its mission-mode offset after
-the hand-over was 0.07 mV to 0.82 mV (figure mission_offset_mv, no row).
+The trim bench found codes 6 to 47 on the fifteen samples, with trim_sat low on
+each. The chip bench found code 32 at each corner, and its mission-mode offset
+after the hand-over was 0.05 mV to 0.91 mV (figure mission_offset_mv, no row).
+
+Four planted faults are caught, each a patch applied to a copy: the mixer
+tail reference halved in bias (conversion_gain falls to 11.1 dB at slow and
+13.3 dB at best; a model bench run on a patched copy of an earlier working
+tree, build/runs/model/fault, put the model's gain at 12.0 dB against 12.2 dB
+on transistors at tt), DAC bits 4 and 5 swapped at the level shifters
+(trim_monotonic at -64 mV to -74 mV), pass B's decision not inverted
+(logic_bench, 1,634 failures) and the quad collectors drawn uncrossed (lvs of
+ember_core).
 
 The core's own configuration, signoff/ember_core.toml, ended SIGNOFF PASS in
-the same run: zero DRC errors in the kit's KLayout deck, an LVS match (56
-devices, 14 ports), the extraction, the quad_uncrossed layout fault caught by
-lvs, and the row core_gain (the core with the bias and IF followers, LO from a
-20 ohm drive) met at all three corners (14.18 dB to 16.87 dB). The core measures 49.3 um
-by 78.3 um.
+the same run: zero DRC errors in the kit's KLayout deck, an LVS match, the
+extraction, the quad_uncrossed layout fault caught by lvs, and the row
+core_gain (the core with the bias and IF followers, LO from a 20 ohm drive) at
+all three corners. The core measures 49.3 um by 78.3 um.
+
+The trim logic through the kit's stock OpenROAD flow (flow/run.sh, slow and
+fast libraries, 5% derate) takes 4,006 um2 of cells (265 cells, 31 of them
+flip-flops) on a 142.9 um square die with its power ring, and 1.05 mW to
+1.62 mW at 250 MHz with the flow's default activity, during the search only.
 
 The project's own rows hold the comparator block bench, the LO-peak DC points
 and the PTAT loop in bias at every corner and both temperature ends:
@@ -74,10 +89,10 @@ and the PTAT loop in bias at every corner and both temperature ends:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | comparator_decisions | 1 | 1 | every point |
-| comparator_delay | at most 1.8 ns | 1.20 ns | slow, 85 °C |
-| comparator_vce | at most 1.5 V | 1.00 V | slow, -20 °C |
-| comparator_gain | at least 10 | 12.4 | fast, 85 °C |
-| comparator_tail | at least 0.25 V | 0.293 V | slow, -20 °C |
+| comparator_delay | at most 1.5 ns | 1.18 ns | slow, 85 °C |
+| comparator_vce | at most 1.5 V | 0.65 V | slow, -20 °C |
+| comparator_gain | at least 10 | 12.7 | fast, 85 °C |
+| comparator_tail | at least 0.25 V | 0.352 V | slow, -20 °C |
 | lo_peak_tail | at least 0.3 V | 0.428 V | slow, -20 °C |
 | lo_peak_pair | at least 0.3 V | 0.392 V | slow, 85 °C |
 | lo_peak_quad | at least 0 V | 0.094 V | fast, -20 °C |
@@ -85,8 +100,9 @@ and the PTAT loop in bias at every corner and both temperature ends:
 | bias_loop_overshoot | at most 20% | 0.03% | fast, -20 °C |
 
 The chip bench at tt (search, hand-over, then conversion in mission mode) is
-plotted in doc/chip_tt.png, made by doc/plot_chip.py from a `signoff sim` run of
-the chip bench at tt on 2026-12-20 (extracted core, run build/lead/chipnk).
+plotted in doc/chip_tt.png, made by doc/plot_chip.py from the chip run at tt
+of the CI run above (extracted core). doc/datasheet.md gathers every figure
+with its curves, and doc/tester_procedure.md gives the production sequence.
 
 ![IF output of the chip bench at tt](doc/chip_tt.png)
 
@@ -109,20 +125,28 @@ table with its commands.
 | LO pair VCE at the LO peak | at least 0.3 V | 0.349 V | ff, res wcs, cap bcs, HBT bcs, 2.375 V, 85 °C |
 | comparator decision delay | at most 1.8 ns | 1.21 ns | ss, res wcs, cap bcs, HBT wcs, 2.375 V, 85 °C |
 
+These 96 crossings ran on the circuit of commit d61e901. After the comparator,
+IF followers and DAC reference changed, the ten crossings that held the worst
+figures were rerun on 2026-12-20 (doc/crossings.md): every figure held its
+budget, and the trim range at the worst crossing rose to 65.4 mV.
+
 The trim bench with five fixed-seed samples at the crossing with the largest
 step (ff, bcs, 2.625 V, -20 °C) left 0.31 mV to 2.02 mV after the hand-over
 (run build/lead/trim_cross of 2026-12-20, extracted core).
 
 `make mismatch` (200 fixed-seed samples of the untrimmed DC offset at tt,
-extracted core, run on 2026-12-20) gave a sigma of 19.1 mV, with samples from
--50.1 mV to +55.2 mV. The smallest trim range at the crossings is 3.3 sigma of
-that, a yield risk that doc/design_review.rst records.
+extracted core, run on 2026-12-20 at commit 930a3e8) gave a sigma of 19.9 mV,
+with samples from -53.0 mV to +56.5 mV. The smallest trim range, 65.4 mV at
+slow, is 3.3 sigma of that (about 0.1% of parts beyond it), and the smallest
+capture range, 59.0 mV at slow and 85 °C, 3.0 sigma (about 0.3% outside it),
+a yield risk that doc/design_review.rst records.
 
 ## Running it
 
 You need the machine's tools on PATH: ngspice 45, Icarus Verilog, GNU make,
-Python 3 with pip, and `signoff`, the sign-off command that this project is
-judged by. The kit must be under `$PDK_ROOT` (IHP SG13G2). Two commands do
+Python 3 with pip, OpenROAD and Yosys, and `signoff`, the sign-off command that
+this project is judged by. The kit must be under `$PDK_ROOT` (IHP SG13G2) and
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow). Two commands do
 all the set-up on a fresh machine:
 
 | Command | What it does |
@@ -132,8 +156,9 @@ all the set-up on a fresh machine:
 
 `bash .ci/run` installs the Python packages in requirements.txt, runs
 `make test` and prints signoff/pending. Only a last line of `SIGNOFF PASS`
-is signed off. While the items in signoff/pending stand, the verdict is
-`SIGNOFF OPEN`.
+is signed off. signoff/pending now holds only items that signoff does not
+judge (the stretch row p1db and budgets of the plan), so both configurations
+end `SIGNOFF PASS` while those items stay open.
 
 `make layout` draws the core (the mixer core and the first IF stage) with
 layout/core.py and writes build/gds/ember_core.gds, which is never committed.
@@ -156,6 +181,8 @@ Other targets, none of them part of CI:
 | `make trim-noise` | the model of the search with noisy decisions |
 | `make compression` | the model bench at tt, then the transistor conversion from -35 dBm to -5 dBm against the model (about 4 CPU-minutes) |
 | `make intermod`, `make if-spectrum` | the model bench at tt, then two-tone intermodulation or the IF spectrum to 200 GHz from the model |
+| `make logic`, `make flow` | the logic's Icarus benches, or the stock OpenROAD flow on the trim logic (about 3 minutes on 2 cores); both also run in CI as command benches |
+| `make if-sweep`, `make drift`, `make datasheet-plots` | the datasheet's runs: gain against IF frequency at three corners (about 2 CPU-minutes), the trimmed offset at both temperature ends with the 27 °C code held (about 20 CPU-minutes), and the plots |
 
 `CROSSINGS_JOBS` sets the simulations that `make crossings` runs at once
 (default 6), and you can rerun a few cases in minutes, for example
@@ -173,11 +200,12 @@ in doc/design_review.rst, doc/crossings.md and doc/run_time.rst.
 | layout/ | core.py, which draws ember_core with the kit's cells and PCells |
 | top/ | ember_analog (analog blocks and level shifters), trim_logic (the d_cosim bridge to the logic), ember_mixer (the macro) |
 | rtl/ | trim_sar.sv, the two-pass search and mission-mode mux |
-| benches/ | ngspice decks, the bench fixtures and tester model, and the measurement scripts that signoff runs after them |
+| flow/ | run.sh with the configuration and constraints that take the trim logic through the kit's stock OpenROAD flow |
+| benches/ | ngspice decks, the bench fixtures and tester model, the measurement scripts that signoff runs after them, and the command benches of the model (with its block decks in benches/model/), the logic and the flow |
 | model/ | ember_model.py, the model of gain, IF roll-off, offset, trim and noise (doc/model.md), and trim_search.py, the search with noisy decisions |
 | signoff/ | ember_mixer.toml and ember_core.toml with the locked limits they include, and pending, the list of what is not met or not built |
-| tests/ | pytest tests of the measurement scripts and the model; faults/ holds the planted faults |
-| doc/ | design_review.rst, failures.rst, crossings.md (the process crossings), run_time.rst (the long runs' profile and settings), and the plots with their scripts |
+| tests/ | pytest tests of the measurement scripts and the model; logic/ holds the Icarus benches of the trim logic, faults/ the planted faults, cases/ the inputs the tests write |
+| doc/ | datasheet.md, tester_procedure.md, model.md, design_review.rst, failures.rst, attempts/ (the unmet budgets' recorded attempts), crossings.md (the process crossings), run_time.rst (the long runs' profile and settings), and the plots with their scripts |
 
 ## Trim sequence
 
@@ -186,9 +214,10 @@ runs clk at 250 MHz. With trim_en asserted the logic holds the mid code for one
 cycle, runs pass A with the comparator straight and pass B with its inputs
 swapped and its decisions inverted, and sets the code to (kA + kB + 1) / 2, so
 the comparator's own offset cancels. trim_done rises 14 cycles (56 ns) after
-the first clock edge with trim_en high; trim_sat rises with it when either pass
-ended at a rail. The tester then stops clk low, writes trim_code to code[5:0]
-and releases trim_en.
+the first clock edge with trim_en high; trim_sat rises with it when both passes
+ended at the same rail. The tester then stops clk low, writes trim_code to
+code[5:0] and releases trim_en. trim_en must rise at least 1 ns before the
+first rising edge, for the search registers' recovery time.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -209,51 +238,53 @@ the search. They run the trapezoidal method at reltol 1e-3 with a 3 ps step,
 and set ngspice's `xtrtol` back to 7, because ngspice lowers the truncation
 tolerance to 1 in any deck with XSPICE instances and that forced steps near
 2 ps. doc/run_time.rst has the profile and the settings that were tried.
-Run alone on this machine on 2026-12-20, one chip run at tt took 322 CPU-s
-and one trim run at fast 319 CPU-s (runs build/lead/chipnk and
-build/lead/trimnk, extracted core).
+Run alone on this machine on 2026-12-20, on the circuit of commit d61e901, one
+chip run at tt took 322 CPU-s and one trim run at fast 319 CPU-s (runs
+build/lead/chipnk and build/lead/trimnk, extracted core).
 `make solver-check` on 2026-12-20 compared conversion, trim and chip at tt
 with gear, reltol 1e-4 and a 1 ps step, and passed: the gains differed by
 0.015 dB and 0.025 dB, the offsets by at most 0.013 mV, and both found code 32.
 
-The two clean-clone CI runs of 2026-12-20 ran the same circuits and benches
-on this 8-core machine, measured with `/usr/bin/time` around `bash .ci/run`:
+The clean-clone CI run of commit 930a3e8 (2026-12-20, this 8-core machine,
+`/usr/bin/time` around `bash .ci/run`) took 21 min 42 s and 142 CPU-minutes
+(8,452 s user, 74 s system). The two runs before it, on the circuit of commit
+d61e901 without the model, flow and fault benches, took 127 and 169
+CPU-minutes, the second on a machine a third slower for the same work. Item by
+item, from the run folders (wall seconds of each run, about equal to its CPU
+time with eight runs on eight cores):
 
-| Run | Wall | CPU |
-|---|---|---|
-| commit 7bcfa73 | 19 min 56 s | 127 CPU-minutes (7,561 s user, 49 s system) |
-| commit 3e1fd3d | 24 min 3 s | 169 CPU-minutes (10,058 s user, 63 s system) |
-
-The second run found the machine a third slower for the same work, with
-nothing else of the project running. Item by item, from the run folders (wall
-seconds of each ngspice run, about equal to its CPU time with eight runs on
-eight cores):
-
-| Item | Runs | Mean a run, first and second CI run | Total, second CI run |
+| Item | Runs | Mean a run | Total |
 |---|---|---|---|
-| trim | 15 | 362 s and 423 s | 105.8 min |
-| chip | 3 | 347 s and 416 s | 20.8 min |
-| vce | 6 | 115 s and 129 s | 12.9 min |
-| leak | 15 | 31 s and 44 s | 11.1 min |
-| dac | 6 | 84 s and 104 s | 10.4 min |
-| flatness | 6 | 24 s and 34 s | 3.4 min |
-| conversion | 3 | 24 s and 34 s | 1.7 min |
-| comparator | 6 | 16 s and 17 s | 1.7 min |
-| bias_loop, lo_peak, noise | 13 | 5 s | 1.0 min |
+| trim | 15 | 341 s (largest 403 s) | 85.3 min |
+| chip | 3 | 384 s (largest 418 s) | 19.2 min |
+| leak | 15 | 39 s | 9.8 min |
+| vce | 6 | 62 s | 6.2 min |
+| dac | 6 | 39 s | 3.9 min |
+| flow (OpenROAD, 8 cores) | 1 | 191 s wall | 3.2 min wall |
+| flatness | 6 | 28 s | 2.8 min |
+| comparator | 6 | 21 s | 2.1 min |
+| model | 1 | 91 s | 1.5 min |
+| conversion | 3 | 26 s | 1.3 min |
+| bias_loop, lo_peak, noise, logic | 14 | 2 s to 7 s | 1.1 min |
+| faults of ember_mixer (conversion at 3 corners, dac at 6 points, logic) | | | 106 s wall |
 | ember_core: DRC, LVS, extraction, core bench, layout fault | | | under 1 min |
 | pytest, layout, pip | | | under 1 min |
 
-The 18 long runs hold about 75% of the total. Both runs stay under the
-180 CPU-minutes of the budget, and the whole run would take about 65 to 90
-minutes on a 2-core machine, inside CI's two hours. The 6 CPU-minute target
-for a long run is met when the long runs are timed alone (271 s to 348 s) and
-in the first CI run, but not in the second, where a trim run averaged 423 s
-(7.1 CPU-minutes). The margin is thin: a slower machine, or the model, flow and
-fault benches still to come, can push CI past 180 CPU-minutes.
+The 18 long runs hold about 73% of the total. The whole run stays under the
+180 CPU-minutes of the budget, and would take about 75 minutes on a 2-core
+machine, inside CI's two hours, if the machine is as fast as in this run; a
+machine a third slower would need about 190 CPU-minutes. The dac and vce
+benches were made cheaper for this run (doc/run_time.rst). A trim run averaged
+341 s, inside the 6 CPU-minute target, but the largest took 403 s and a chip
+run 384 s on average, so the target stays listed in signoff/pending.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending,
-which CI prints: the model and its rows, the logic's benches and flow, three
-planted faults, the datasheet, the tester procedure, and the decision-noise
-case trim_noise.
+signoff/pending, which CI prints, lists what is not met: the stretch row p1db
+(-23.0 dBm from the model against -15 dBm), the capture range of the search
+(59.0 mV at slow, 85 °C against the plan's 60 mV), the decision-noise case S1
+(0.064% of parts over 4 mV against 0.01%), the settling of the comparator when
+the routed logic drives the DAC as late as the flow's slow library allows, and
+the CPU target of a long run. doc/attempts/ records the attempts at the capture
+range and the decision noise, and doc/design_review.rst the findings behind
+each.

@@ -121,3 +121,20 @@ The runs of 2026-12-20 were `python3 benches/crossings.py -j 5 --out build/cross
 | ff_rw_cw_hw_lv_hot | 14.16 | 46.14 | 1.466 | 65.04 | 2.092 | 1.993 | 1.341 | 0.435 | 0.3785 | 0.2153 | 1 | 0.8268 | 13.64 | 0.3918 | 0.8632 | 1.039 |
 | ff_rw_cw_hw_hv_cold | 14.36 | 38.92 | 1.368 | 65.45 | 2.133 | 1.952 | 1.409 | 0.4308 | 0.7906 | 0.1309 | 1 | 0.6762 | 18.91 | 0.7485 | 0.5744 | 1.058 |
 | ff_rw_cw_hw_hv_hot | 14.31 | 52.03 | 1.447 | 66.12 | 2.127 | 2.026 | 1.358 | 0.4387 | 0.6112 | 0.2249 | 1 | 0.5293 | 14.12 | 0.8263 | 0.734 | 1.056 |
+
+## Rerun on the cascoded comparator and the narrower step spread
+
+The circuit changed after the table above: IF followers of Nx = 8, a long PMOS mirror and a 2.2% lower current in the DAC reference, and a comparator preamplifier of eight instances a side under one cascode a side (doc/attempts/capture_range.md). The full table was not rerun, because it costs about six CPU-hours. The ten crossings that held the worst figures above were rerun instead, on 2026-12-20, with the extracted core: `python3 benches/crossings.py --benches conversion,flatness,dac,vce,comparator --corners ss_rw_cb_hw_lv_cold,ss_rw_cb_hw_lv_hot,ss_rb_cb_hw_lv_hot,ss_rb_cb_hw_lv_cold,ff_rb_cb_hb_hv_cold,ff_rb_cb_hb_hv_hot,ff_rw_cb_hw_hv_cold,tt_rb_cb_hb_hv_cold,ff_rw_cb_hb_hv_cold,ss_rb_cw_hw_lv_cold -j 4 --out build/crossings_x7`, then the same command for flatness, vce and comparator only (`--out build/crossings_x7b`) once the cascodes were in. The conversion and dac columns come from the first of the two runs, whose comparator had eight instances a side without cascodes. At the locked slow corner at -20 °C, which differs from ss_rw_cb_hw_lv_cold only in its capacitors, the same two figures with the cascodes in were 14.88 dB and 65.42 mV (run build/lead/final_short), against 14.87 dB and 65.41 mV here. Every figure holds its budget. The trim range at the worst crossing rose from 62.6 mV to 65.4 mV, with the largest step unchanged at 2.42 mV.
+
+| Crossing | Gain (dB) | Range (mV) | Largest step (mV) | Smallest step (mV) | Flatness (dB) | VCE (V) | Preamplifier gain | Decision delay (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt_rb_cb_hb_hv_cold | 17.21 | 74.31 | 2.404 | 2.24 | 0.9845 | 1.28 | 17.63 | 0.6614 |
+| ss_rb_cb_hw_lv_cold | 14.06 | 67.09 | 2.172 | 2.026 | 1.236 | 1.298 | 15.81 | 0.9327 |
+| ss_rb_cb_hw_lv_hot | 13.85 | 66.12 | 2.21 | 2.004 | 1.302 | 1.24 | 11.42 | 1.163 |
+| ss_rb_cw_hw_lv_cold | 14.07 | 67.09 | 2.172 | 2.026 | 1.236 | 1.298 | 15.81 | 0.9329 |
+| ss_rw_cb_hw_lv_cold | 14.87 | 65.41 | 2.137 | 1.963 | 1.531 | 1.383 | 19.55 | 0.9388 |
+| ss_rw_cb_hw_lv_hot | 14.76 | 65.47 | 2.22 | 1.952 | 1.596 | 1.33 | 14.11 | 1.188 |
+| ff_rb_cb_hb_hv_cold | 17.22 | 74.9 | 2.422 | 2.258 | 0.9792 | 1.285 | 17.75 | 0.5701 |
+| ff_rb_cb_hb_hv_hot | 17.38 | 75.22 | 2.411 | 2.34 | 1.037 | 1.228 | 12.7 | 0.7241 |
+| ff_rw_cb_hb_hv_cold | 17.78 | 72.23 | 2.345 | 2.164 | 1.211 | 1.373 | 21.86 | 0.5708 |
+| ff_rw_cb_hw_hv_cold | 15 | 67.78 | 2.197 | 2.035 | 1.518 | 1.409 | 21.47 | 0.5711 |

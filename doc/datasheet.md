@@ -26,7 +26,7 @@ The macro is the subcircuit ember_mixer in top/ember_mixer.spice. Its pins, in t
 |---|---|---|---|
 | rf_p, rf_n | in | biased on chip, 2.09 V at tt (2.02 V slow, 2.14 V fast) | RF from the off-core balun, AC coupled, 100 ohm differential source |
 | lo_p, lo_n | in | biased on chip, 2.05 V at tt (1.89 V slow, 2.21 V fast) | LO at 27 GHz and 0 dBm, 100 ohm differential termination, AC coupled |
-| if_p, if_n | out | common mode 1.46 V at tt (1.33 V slow, 1.59 V fast) | IF, DC coupled into 100 ohm differential |
+| if_p, if_n | out | common mode 1.48 V at tt (1.35 V slow, 1.62 V fast) | IF, DC coupled into 100 ohm differential |
 | iref | in | 0.77 V at tt (0.83 V slow, 0.70 V fast) | 50 uA reference current, forced into the pin |
 | vcc | supply | 2.5 V ±5% | analog supply |
 | vdd | supply | 1.2 V ±5% | logic supply |
@@ -39,7 +39,7 @@ The macro is the subcircuit ember_mixer in top/ember_mixer.spice. Its pins, in t
 | trim_done | out | 0 V to vdd | the search has finished |
 | trim_sat | out | 0 V to vdd | both passes of the search ended at the same rail |
 
-The levels come from the if_sweep bench at each corner's own temperature (LO on, eight RF tones at -46 dBm, code 32), run with `make if-sweep` on 2026-12-20 at commit d61e901 (extracted core). Do not load the RF and LO pins with a DC path, because their bias is set on chip.
+The levels come from the if_sweep bench at each corner's own temperature (LO on, eight RF tones at -46 dBm, code 32), run with `make if-sweep` on 2026-12-20 at commit 930a3e8 (extracted core). Do not load the RF and LO pins with a DC path, because their bias is set on chip.
 
 ## Supplies and power
 
@@ -47,7 +47,7 @@ The levels come from the if_sweep bench at each corner's own temperature (LO on,
 |---|---|---|---|
 | vcc current | 18.0 mA | 14.4 mA | 22.8 mA |
 | vdd current (level shifters) | 0.02 uA | 0.02 uA | 0.08 uA |
-| power, both supplies | 45.1 mW | 34.2 mW | 59.8 mW |
+| power, both supplies | 45.1 mW | 34.3 mW | 59.8 mW |
 
 The figures were taken while converting, from the same if_sweep runs. The specification limits the power to 60 mW at the typical corner, where the power row gives 45.1 mW (table below). The logic's own power is not in these figures, because the search runs in Icarus during the simulations and draws no current from vdd there. Its power comes from the OpenROAD flow (see Trim logic).
 
@@ -63,7 +63,7 @@ The offset at the IF output is trimmed once, with the RF port terminated, the LO
 
 From then on the macro is in mission mode. The DAC takes code[5:0], the search is held in reset, trim_code keeps its value until rst_n falls, and clk must stay low so the comparator does not switch next to the IF output. Write code[5:0] before you release trim_en, or the DAC will take the old code for as long as the write takes. The production procedure, with its timing, limits and log, is in doc/tester_procedure.md.
 
-In the CI run of the table below, the trim bench's search found codes 6 to 46 on the five mismatch samples at the three corners and left at most 2.23 mV after the hand-over, and trim_sat stayed low on every sample. The chip bench, without mismatch, found code 32 at each corner.
+In the CI run of the table below, the trim bench's search found codes 6 to 47 on the five mismatch samples at the three corners and left at most 1.75 mV after the hand-over, and trim_sat stayed low on every sample. The chip bench, without mismatch, found code 32 at each corner.
 
 ## Electrical characteristics
 
@@ -71,58 +71,58 @@ Each row below is a row of signoff/ember_mixer.toml or of the locked limits file
 
 <!-- electrical table: written by doc/datasheet_table.py, edit the script, not the table -->
 
-Every figure below comes from the clean-clone CI run of commit d61e901 on 2026-12-20 (`bash .ci/run`), read from the run's spec/values.csv by doc/datasheet_table.py. The worst process crossing comes from the crossing table in doc/crossings.md, which names its own runs (extracted core). In the Netlist column, 'extracted core' means that the core is simulated as its layout extraction (capacitance only) and every other block as its schematic.
+Every figure below comes from the clean-clone CI run of commit 930a3e8 on 2026-12-20 (`bash .ci/run`), read from the run's spec/values.csv by doc/datasheet_table.py. The worst process crossing comes from the crossing table in doc/crossings.md, which names its own runs (extracted core). In the Netlist column, 'extracted core' means that the core is simulated as its layout extraction (capacitance only) and every other block as its schematic.
 
 | Row | Parameter | Limit | Conditions | tt | slow | fast | Worst | Worst process crossing | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| conversion_gain | Conversion gain, available power, RF 28 GHz -30 dBm, LO 27 GHz 0 dBm, IF 1 GHz into 100 ohm | at least 12 dB | corner temperature | 15.61 | 14.20 | 16.92 | 14.20 (slow) | 13.15 (ss_rb_cb_hw_lv_hot) | extracted core | met |
-| if_flatness | Gain at a 4 GHz IF against gain at a 0.5 GHz IF, magnitude of the difference | at most 3 dB | -20 °C / 85 °C | 1.144 / 1.211 | 1.410 / 1.474 | 0.9026 / 0.9685 | 1.474 (slow, 85 °C) | 1.474 (ss_rw_cb_hw_lv_hot) | extracted core | met |
-| lo_feedthrough | LO feedthrough at the IF port, 27 GHz into 100 ohm, RF terminated | at most -30 dBm | 5 mismatch samples, least to greatest | -56.22 to -39.10 | -60.04 to -43.14 | -52.39 to -35.00 | -35.00 (fast, sample 4) | not run | extracted core | met |
-| power | Power from both supplies while converting | at most 60 mW | tt only | 45.10 |  |  | 45.10 (tt) | 59.77 (ff_rb_cb_hb_hv_hot) | extracted core | met |
-| trim_offset | IF output offset after the trim search, magnitude, RF terminated, LO on, 250 MHz clock | at most 4 mV | 5 mismatch samples, least to greatest | 0.9508 to 2.233 | 0.1152 to 1.398 | 0.1143 to 1.658 | 2.233 (tt, sample 1) | not run | extracted core | met |
-| offset_before_trim | IF output offset before the trim search, magnitude (reported) | none (reported) | 5 mismatch samples, least to greatest | 3.366 to 47.81 | 2.571 to 37.61 | 4.451 to 60.89 | 60.89 (fast, sample 2) | not run | extracted core | reported |
-| trim_range | Trim range at the IF output, smaller of the two sides | at least 60 mV | -20 °C / 85 °C | 68.36 / 68.75 | 62.57 / 62.60 | 74.20 / 74.33 | 62.57 (slow, -20 °C) | 62.59 (ss_rw_cb_hw_lv_cold) | extracted core | met |
-| trim_lsb | Largest trim step at the IF output | at most 2.5 mV | -20 °C / 85 °C | 2.215 / 2.228 | 2.040 / 2.110 | 2.404 / 2.383 | 2.404 (fast, -20 °C) | 2.422 (ff_rb_cb_hb_hv_cold) | extracted core | met |
-| trim_monotonic | Smallest trim step at the IF output (negative is non-monotonic) | at least 0 mV | -20 °C / 85 °C | 2.037 / 2.109 | 1.865 / 1.884 | 2.211 / 2.285 | 1.865 (slow, -20 °C) | 1.866 (ss_rw_cb_hw_lv_cold) | extracted core | met |
-| function_tt | Whole circuit with its logic: trim search, then conversion gain with the found code held | at least 12 dB | tt only | 15.61 |  |  | 15.61 (tt) | not run | extracted core | met |
-| function | Whole circuit with its logic at every corner: trim search, then conversion gain | at least 12 dB | corner temperature | 15.61 | 14.20 | 16.92 | 14.20 (slow) | not run | extracted core | met |
-| vce_max | Largest collector-emitter voltage of any npn13G2 while converting and trimming | at most 1.5 V | -20 °C / 85 °C | 1.333 / 1.262 | 1.384 / 1.329 | 1.340 / 1.230 | 1.384 (slow, -20 °C) | 1.409 (ff_rw_cb_hw_hv_cold) | extracted core | met |
-| model_gain | Model against the transistors on conversion gain, magnitude of the difference | at most 0.5 dB | tt only |  |  |  | not measured | not run |  | not measured |
-| p1db | Input 1 dB compression point, from the model | at least -15 dBm (stretch) | tt only |  |  |  | not measured | not run |  | not measured |
-| noise_figure | Single-sideband noise figure, an estimate from .noise | at most 14 dB (stretch) | tt only | 7.897 |  |  | 7.897 (tt) | not run | extracted core | met (stretch) |
-| logic_bench | Self-checking and reset benches of the trim logic in Icarus: failed checks and unknown outputs | at most 0 | tt only |  |  |  | not measured | not run |  | not measured |
-| logic_slack | Worst setup or hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 ns | tt only |  |  |  | not measured | not run |  | not measured |
-| logic_routing | Routing violations of the trim logic after the stock flow | at most 0 | tt only |  |  |  | not measured | not run |  | not measured |
+| conversion_gain | Conversion gain, available power, RF 28 GHz -30 dBm, LO 27 GHz 0 dBm, IF 1 GHz into 100 ohm | at least 12 dB | corner temperature | 16.18 | 14.88 | 17.40 | 14.88 (slow) | 13.15 (ss_rb_cb_hw_lv_hot) | extracted core | met |
+| if_flatness | Gain at a 4 GHz IF against gain at a 0.5 GHz IF, magnitude of the difference | at most 3 dB | -20 °C / 85 °C | 1.236 / 1.299 | 1.531 / 1.596 | 0.9792 / 1.037 | 1.596 (slow, 85 °C) | 1.474 (ss_rw_cb_hw_lv_hot) | extracted core | met |
+| lo_feedthrough | LO feedthrough at the IF port, 27 GHz into 100 ohm, RF terminated | at most -30 dBm | 5 mismatch samples, least to greatest | -56.79 to -39.77 | -60.73 to -43.91 | -52.88 to -35.58 | -35.58 (fast, sample 4) | not run | extracted core | met |
+| power | Power from both supplies while converting | at most 60 mW | tt only | 45.11 |  |  | 45.11 (tt) | 59.77 (ff_rb_cb_hb_hv_hot) | extracted core | met |
+| trim_offset | IF output offset after the trim search, magnitude, RF terminated, LO on, 250 MHz clock | at most 4 mV | 5 mismatch samples, least to greatest | 0.0895 to 1.683 | 0.1402 to 1.688 | 0.1918 to 1.750 | 1.750 (fast, sample 1) | not run | extracted core | met |
+| offset_before_trim | IF output offset before the trim search, magnitude (reported) | none (reported) | 5 mismatch samples, least to greatest | 3.445 to 49.76 | 2.636 to 39.57 | 4.512 to 62.75 | 62.75 (fast, sample 2) | not run | extracted core | reported |
+| trim_range | Trim range at the IF output, smaller of the two sides | at least 60 mV | -20 °C / 85 °C | 70.15 / 70.67 | 65.42 / 65.48 | 74.90 / 75.22 | 65.42 (slow, -20 °C) | 62.59 (ss_rw_cb_hw_lv_cold) | extracted core | met |
+| trim_lsb | Largest trim step at the IF output | at most 2.5 mV | -20 °C / 85 °C | 2.272 / 2.299 | 2.137 / 2.220 | 2.421 / 2.412 | 2.421 (fast, -20 °C) | 2.422 (ff_rb_cb_hb_hv_cold) | extracted core | met |
+| trim_monotonic | Smallest trim step at the IF output (negative is non-monotonic) | at least 0 mV | -20 °C / 85 °C | 2.111 / 2.192 | 1.965 / 1.953 | 2.258 / 2.340 | 1.953 (slow, 85 °C) | 1.866 (ss_rw_cb_hw_lv_cold) | extracted core | met |
+| function_tt | Whole circuit with its logic: trim search, then conversion gain with the found code held | at least 12 dB | tt only | 16.18 |  |  | 16.18 (tt) | not run | extracted core | met |
+| function | Whole circuit with its logic at every corner: trim search, then conversion gain | at least 12 dB | corner temperature | 16.18 | 14.88 | 17.40 | 14.88 (slow) | not run | extracted core | met |
+| vce_max | Largest collector-emitter voltage of any npn13G2 while converting and trimming | at most 1.5 V | -20 °C / 85 °C | 1.333 / 1.263 | 1.383 / 1.330 | 1.285 / 1.228 | 1.383 (slow, -20 °C) | 1.409 (ff_rw_cb_hw_hv_cold) | extracted core | met |
+| model_gain | Model against the transistors on conversion gain, magnitude of the difference | at most 0.5 dB | tt only | 0.1322 |  |  | 0.1322 (tt) | not run | model | met |
+| p1db | Input 1 dB compression point, from the model | at least -15 dBm (stretch) | tt only | -22.99 |  |  | -22.99 (tt) | not run | model | missed (stretch) |
+| noise_figure | Single-sideband noise figure, an estimate from .noise | at most 14 dB (stretch) | tt only | 7.886 |  |  | 7.886 (tt) | not run | extracted core | met (stretch) |
+| logic_bench | Self-checking and reset benches of the trim logic in Icarus: failed checks and unknown outputs | at most 0 | tt only | 0 |  |  | 0 (tt) | not run | Icarus | met |
+| logic_slack | Worst setup or hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 ns | tt only | 0.0500 |  |  | 0.0500 (tt) | not run | OpenROAD flow | met |
+| logic_routing | Routing violations of the trim logic after the stock flow | at most 0 | tt only | 0 |  |  | 0 (tt) | not run | OpenROAD flow | met |
 | comparator_decisions | Comparator decides +1 mV and -1 mV right in both swap states, and holds through reset | at least 1 | -20 °C / 85 °C | 1 / 1 | 1 / 1 | 1 / 1 | 1 (tt, -20 °C) | 1 (tt_rb_cb_hb_lv_cold) | schematic | met |
-| comparator_vce | Largest VCE of the comparator preamplifier while clocked | at most 1.5 V | -20 °C / 85 °C | 0.9250 / 0.7740 | 0.9990 / 0.8364 | 0.8792 / 0.7420 | 0.9990 (slow, -20 °C) | 1.204 (ss_rb_cw_hw_lv_cold) | schematic | met |
-| comparator_gain | Comparator preamplifier differential DC gain | at least 10 | -20 °C / 85 °C | 17.55 / 13.02 | 17.89 / 13.38 | 16.89 / 12.36 | 12.36 (fast, 85 °C) | 11.08 (ss_rb_cb_hw_lv_hot) | schematic | met |
-| comparator_tail | Smallest drain-source voltage of the comparator tail | at least 0.25 V | -20 °C / 85 °C | 0.5102 / 0.6046 | 0.2933 / 0.3840 | 0.7823 / 0.8665 | 0.2933 (slow, -20 °C) | 0.2933 (ss_rw_cw_hw_lv_cold) | schematic | met |
-| comparator_delay | Logic clock fall to the decision at the logic, within the 2 ns before it is read | at most 1.8 ns | -20 °C / 85 °C | 0.7182 / 0.9107 | 0.9484 / 1.204 | 0.5720 / 0.7265 | 1.204 (slow, 85 °C) | 1.214 (ss_rw_cb_hw_lv_hot) | schematic | met |
+| comparator_vce | Largest VCE of the comparator preamplifier while clocked | at most 1.5 V | -20 °C / 85 °C | 0.6153 / 0.4664 | 0.6535 / 0.4962 | 0.6097 / 0.4623 | 0.6535 (slow, -20 °C) | 1.204 (ss_rb_cw_hw_lv_cold) | schematic | met |
+| comparator_gain | Comparator preamplifier differential DC gain | at least 10 | -20 °C / 85 °C | 18.84 / 13.56 | 19.55 / 14.11 | 17.75 / 12.70 | 12.70 (fast, 85 °C) | 11.08 (ss_rb_cb_hw_lv_hot) | schematic | met |
+| comparator_tail | Smallest drain-source voltage of the comparator tail | at least 0.25 V | -20 °C / 85 °C | 0.5812 / 0.7042 | 0.3518 / 0.4672 | 0.8775 / 0.9927 | 0.3518 (slow, -20 °C) | 0.2933 (ss_rw_cw_hw_lv_cold) | schematic | met |
+| comparator_delay | Logic clock fall to the decision at the logic; the trim logic's constraints allow 1.5 ns of the 2 ns before it is read | at most 1.5 ns | -20 °C / 85 °C | 0.7138 / 0.9038 | 0.9360 / 1.182 | 0.5701 / 0.7241 | 1.182 (slow, 85 °C) | 1.214 (ss_rw_cb_hw_lv_hot) | schematic | met |
 | lo_peak_tail | Mixer tail VCE with the LO pair held at a 0.5 V differential peak | at least 0.3 V | -20 °C / 85 °C | 0.4422 / 0.4818 | 0.4281 / 0.4338 | 0.4503 / 0.5123 | 0.4281 (slow, -20 °C) | 0.4208 (ss_rb_cb_hw_lv_cold) | extracted core | met |
 | lo_peak_pair | VCE of the conducting LO pair device at the LO peak | at least 0.3 V | -20 °C / 85 °C | 0.6845 / 0.4951 | 0.5631 / 0.3916 | 0.8088 / 0.6081 | 0.3916 (slow, 85 °C) | 0.3487 (ff_rw_cb_hb_lv_hot) | extracted core | met |
-| lo_peak_quad | Collector-base voltage of the RF quad at the LO peak (reverse bias is positive) | at least 0 V | -20 °C / 85 °C | 0.1016 / 0.1636 | 0.1138 / 0.2056 | 0.0935 / 0.1352 | 0.0935 (fast, -20 °C) | 0.0783 (ss_rb_cb_hb_lv_cold) | extracted core | met |
+| lo_peak_quad | Collector-base voltage of the RF quad at the LO peak (reverse bias is positive) | at least 0 V | -20 °C / 85 °C | 0.1023 / 0.1642 | 0.1143 / 0.2061 | 0.0943 / 0.1358 | 0.0943 (fast, -20 °C) | 0.0783 (ss_rb_cb_hb_lv_cold) | extracted core | met |
 | bias_startup | PTAT loop voltage after a supply ramp from 0 V against its operating point, magnitude of the difference | at most 5 % | -20 °C / 85 °C | 2.2e-14 / 3e-05 | 2.2e-05 / 3e-05 | 6.5e-05 / 6e-05 | 6.5e-05 (fast, -20 °C) | not run | schematic | met |
 | bias_loop_overshoot | Overshoot of the PTAT loop voltage after a 5 uA kick into its A side, against the step | at most 20 % | -20 °C / 85 °C | 0.0143 / 0.0060 | 0.0053 / 0.0017 | 0.0302 / 0.0172 | 0.0302 (fast, -20 °C) | not run | schematic | met |
 
 <!-- end of electrical table -->
 
-The rows model_gain and p1db will come from the model, and logic_bench, logic_slack and logic_routing from the logic's benches and flow. None of these had a bench in the run above. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The worst process crossing column comes from the run over all 96 crossings, which was made on the circuit of commit d61e901, before the comparator, the IF followers and the DAC reference changed. The ten crossings that held the worst figures were rerun on this circuit, and every figure held the plan's budget there, with the trim range at the worst crossing at 65.4 mV and the largest step at 2.42 mV (doc/crossings.md). The rows model_gain and p1db come from the model bench at tt, logic_bench from the logic's Icarus benches and logic_slack and logic_routing from the OpenROAD flow. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 ## Curves
 
-Conversion gain against IF frequency, from eight RF tones at -46 dBm each with the LO at 27 GHz (`make if-sweep`, 2026-12-20, commit d61e901, extracted core). The droop from 0.5 GHz to 4 GHz is 1.16 dB at tt, 1.40 dB at slow and 0.98 dB at fast. At slow (-20 °C) and fast (85 °C) that is within 0.011 dB of the flatness bench's two-tone figure at the same temperature. At 5 GHz the gain is still 12.5 dB at slow.
+Conversion gain against IF frequency, from eight RF tones at -46 dBm each with the LO at 27 GHz (`make if-sweep`, 2026-12-20, commit 930a3e8, extracted core). The droop from 0.5 GHz to 4 GHz is 1.25 dB at tt, 1.52 dB at slow and 1.05 dB at fast, within 0.02 dB of the flatness bench's two-tone figures at the same temperature (1.53 dB at slow, -20 °C, and 1.04 dB at fast, 85 °C). At 5 GHz the gain is still 13.0 dB at slow.
 
 ![Gain against IF frequency](if_gain.png)
 
-Trim DAC transfer at the IF output at each corner and both temperature ends, with the LO at rest and no mismatch (`signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast`, 2026-12-20, commit d61e901, extracted core). Its range, largest step and smallest step equal the CI run's trim_range, trim_lsb and trim_monotonic figures to the digit.
+Trim DAC transfer at the IF output at each corner and both temperature ends, with the LO at rest and no mismatch (`signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast`, 2026-12-20, commit 930a3e8, extracted core). Its range, largest step and smallest step equal the CI run's trim_range, trim_lsb and trim_monotonic figures to the digit.
 
 ![Trim DAC transfer](dac_transfer.png)
 
-Gain compression at tt, the model against the transistors, from build/model/compression.csv. The file of 2026-12-20 came from a run of the model on a working tree with changes to the IF followers and bias that commit d61e901 does not have. Its gain at -30 dBm (16.17 dB) is therefore 0.56 dB above the table's. The transistors compress by 1 dB between -25 dBm and -20 dBm.
+Gain compression at tt, the model against the transistors (`make compression`, 2026-12-20, commit 930a3e8, extracted core). The model stays 0.12 dB to 0.28 dB under the transistors from -35 dBm to -5 dBm, and both compress by 1 dB near -23 dBm, where the IF followers clip first.
 
 ![Gain compression](compression.png)
 
-IF output of the chip bench at tt: the search, the hand-over and conversion in mission mode with RF at 28 GHz and -30 dBm from 66.5 ns (doc/plot_chip.py, run of 2026-12-20, extracted core).
+IF output of the chip bench at tt: the search, the hand-over and conversion in mission mode with RF at 28 GHz and -30 dBm from 66.5 ns (doc/plot_chip.py, from the chip run at tt of the CI run of commit 930a3e8, extracted core).
 
 ![IF output of the chip bench at tt](chip_tt.png)
 
@@ -132,38 +132,40 @@ The trim holds its code, but the untrimmed offset grows with absolute temperatur
 
 | Sample (seed) | Code at 27 °C | Offset at code 32, 27 °C (mV) | After trim, -20 °C (mV) | After trim, 27 °C (mV) | After trim, 85 °C (mV) | Drift, -20 °C to 85 °C (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 32 | -1.93 | -1.30 | -1.93 | -2.59 | -1.29 |
-| 2 | 6 | +54.80 | -11.03 | -2.10 | +8.96 | +19.99 |
-| 3 | 44 | -27.64 | +4.01 | -0.73 | -6.50 | -10.51 |
-| 4 | 41 | -19.77 | +3.09 | -0.27 | -4.35 | -7.44 |
-| 5 | 19 | +25.67 | -6.03 | -1.98 | +3.08 | +9.11 |
+| 1 | 33 | -2.53 | +0.51 | -0.20 | -0.99 | -1.50 |
+| 2 | 6 | +56.51 | -11.11 | -2.03 | +9.24 | +20.36 |
+| 3 | 44 | -29.44 | +3.16 | -1.84 | -7.95 | -11.11 |
+| 4 | 41 | -20.52 | +2.94 | -0.51 | -4.70 | -7.65 |
+| 5 | 19 | +27.00 | -5.69 | -1.46 | +3.84 | +9.54 |
 
-Run: `make drift` (benches/drift.sp through benches/datasheet_runs.py), 2026-12-20, commit d61e901, extracted core, 15 runs plus the five samples again at 27 °C, which gave the same offsets at every code. An earlier run of the target's script gave the same table. The drift from -20 °C to 85 °C is 0.35 to 0.38 times the untrimmed offset at 27 °C on the four samples with more than 10 mV, close to the (358 K - 253 K) / 300 K = 0.35 of an offset that is proportional to absolute temperature. The specification's 4 mV limit after trim therefore holds at the temperature of the trim only. A part with the 55 mV offset of sample 2 moves by 20 mV over the temperature range. If your product needs a small offset over temperature, allow for this drift or trim at the operating temperature. The specification sets no limit on this drift.
+Run: `make drift` (benches/drift.sp through benches/datasheet_runs.py), 2026-12-20, commit 930a3e8, extracted core, 15 runs plus the five samples again at 27 °C, which gave the same offsets at every code. The drift from -20 °C to 85 °C is 0.35 to 0.38 times the untrimmed offset at 27 °C on the four samples with more than 10 mV, close to the (358 K - 253 K) / 300 K = 0.35 of an offset that is proportional to absolute temperature. The specification's 4 mV limit after trim therefore holds at the temperature of the trim only. A part with the 57 mV offset of sample 2 moves by 20 mV over the temperature range. If your product needs a small offset over temperature, allow for this drift or trim at the operating temperature. The specification sets no limit on this drift.
 
 ## Layout
 
-Only the core is drawn so far. It measures 49.3 um by 78.3 um, and in the CI run of commit d61e901 it passed the kit's DRC deck and LVS in signoff/ember_core.toml. The other blocks are still schematics, so the macro's outline and pin positions are not fixed yet.
+Only the core is drawn so far. It measures 49.3 um by 78.3 um, and in the CI run of commit 930a3e8 it passed the kit's DRC deck and LVS in signoff/ember_core.toml. The other blocks are still schematics, so the macro's outline and pin positions are not fixed yet.
 
 ![ember_core layout](core_layout.png)
 
 ## Trim logic
 
+The search logic goes through the kit's stock OpenROAD flow (flow/run.sh) with the platform's slow and fast libraries timed together, a 5% derate and a 250 MHz clock. In the CI run of commit 930a3e8 it routed with no violation and a worst slack of 0.05 ns (setup, at dac, slow library) and 0.13 ns (hold, fast library).
+
 | Figure | Value |
 |---|---|
-| area | not yet run |
-| cell count | not yet run |
-| power at 250 MHz | not yet run |
+| cell area | 4,006 um2, 265 cells (31 flip-flops), fill cells not counted |
+| die with its power ring | 142.9 um by 142.9 um |
+| power at 250 MHz | 1.05 mW (slow library) to 1.62 mW (fast library) |
 
-These figures will come from the kit's stock OpenROAD flow on rtl/trim_sar.sv, which had not been run for this datasheet.
+The power is the flow's estimate with its default switching activity and the clock running, so it applies during the search only. In mission mode the clock is stopped. The routed logic drives dac up to 0.98 ns after the clock at the slow library, against the 0.3 ns that the co-simulation assumes. At that delay the comparator's preamplifier settles a trial step to about 4% before the latch at the slow corner, which is listed as open in signoff/pending (dac_settling).
 
 ## Runs behind this datasheet
 
 | Run | Date | Command | Netlist | CPU |
 |---|---|---|---|---|
-| electrical table | 2026-12-20 | `bash .ci/run` in a clean clone at commit d61e901 | extracted core | part of the CI run |
-| pin levels, supplies, gain against IF | 2026-12-20 | `make if-sweep` at commit d61e901 | extracted core | 3 runs, 26 s to 30 s each |
-| DAC transfer | 2026-12-20 | `signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast` at commit d61e901 | extracted core | 6 runs, 438 CPU-s in all |
-| offset drift | 2026-12-20 | `make drift` at commit d61e901 | extracted core | 20 runs, 1,160 s in all |
-| compression | 2026-12-20 | build/model/compression.csv, from a working tree ahead of d61e901 | model against extracted core | not recorded here |
+| electrical table, trim logic | 2026-12-20 | `bash .ci/run` in a clean clone at commit 930a3e8 | extracted core | part of the CI run |
+| pin levels, supplies, gain against IF | 2026-12-20 | `make if-sweep` at commit 930a3e8 | extracted core | 3 runs, 43 s to 50 s each |
+| DAC transfer | 2026-12-20 | `signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast` at commit 930a3e8 | extracted core | 6 runs |
+| compression | 2026-12-20 | `make compression` at commit 930a3e8 | model against extracted core | about 4 CPU-minutes |
+| offset drift | 2026-12-20 | `make drift` at commit 930a3e8 | extracted core | 20 runs, 2,040 s in all |
 
-The runs at commit d61e901 other than CI ran in a copy of that commit with the datasheet's benches and scripts added and the CI run's GDS of the core, after the copy's inputs were checked against the hashes in the CI run's report. The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from those runs, and the electrical table is written by doc/datasheet_table.py.
+The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from these runs, and the electrical table is written by doc/datasheet_table.py.

@@ -35,7 +35,7 @@ For spectra the model runs the chain in time: the quad's spline transfer times a
 
 ## Offset and trim
 
-The untrimmed offset is 19.1 mV sigma at tt on the extracted core (`make mismatch`, 200 samples). The model reads the DAC at codes 0, 31, 32 and 63, each from its own operating point, and takes the larger of the mean step and the step at the carry. An earlier version of this block bench held each code for a 2 ns transient slot, as the dac bench does, and read 2.75 mV at the carry at tt against 2.27 mV from operating points, because the output still moved by a few tenths of a mV at the end of the slot. The model therefore uses operating points.
+The untrimmed offset is 19.9 mV sigma at tt on the extracted core (`make mismatch`, 200 samples, 2026-12-20, commit 930a3e8). The model reads the DAC at codes 0, 31, 32 and 63, each from its own operating point, and takes the larger of the mean step and the step at the carry. An earlier version of this block bench held each code for a 2 ns transient slot, as the dac bench does, and read 2.75 mV at the carry at tt against 2.27 mV from operating points, because the output still moved by a few tenths of a mV at the end of the slot. The model therefore uses operating points.
 
 The capture range is the smaller side of the DAC range, less the largest step, less three comparator sigmas (1.16 mV at tt, eight cascoded preamplifier instances a side, from the comparator_offset bench). model/trim_search.py models the search of rtl/trim_sar.sv: code 32 held, pass A straight, pass B swapped with its decisions inverted, six decisions each from the MSB, and the final code (kA + kB + 1) / 2, with 0 and 63 as rails. trim_sat is raised only when both passes end at the same rail. Because each pass stops at the code below the crossing, the noiseless residual reaches one whole step, not half of one. The residual after trim adds the swap residual (0.3 mV), the sampled LO ripple (0.52 mV) and DAC settling (0.2 mV) to it, all aligned.
 
