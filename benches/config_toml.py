@@ -62,3 +62,10 @@ def project_and_lock(root, project, limits, skipped):
             raise ValueError(f"{project} and {limits} both set {key}")
         document[key] = value
     return document
+
+
+def write_generated(path, document, script, sources):
+    """Write document as TOML under a header that names the script and its sources."""
+    header = f"# Written by {script} from {' and '.join(sources)}; do not edit or commit.\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header + toml_text(document))

@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 import signoff_files
-from config_toml import project_and_lock, toml_text
+from config_toml import project_and_lock, write_generated
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = "signoff/ember_mixer.toml"
@@ -106,9 +106,7 @@ def configuration():
 
 def write_configuration(path):
     document = configuration()
-    header = f"# Written by benches/crossings.py from {PROJECT} and {LIMITS}; do not edit or commit.\n"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(header + toml_text(document))
+    write_generated(path, document, "benches/crossings.py", (PROJECT, LIMITS))
     return document
 
 
@@ -261,15 +259,6 @@ def markdown(values, corner_names, command):
     return "\n".join(lines) + "\n"
 
 
-def run_seconds(folder, bench):
-    """Return each run's time, from its deck being written to its last file."""
-    seconds = []
-    for deck in sorted((folder / "spec" / bench).glob("*/run.sp")):
-        last = max(path.stat().st_mtime for path in deck.parent.iterdir())
-        seconds.append(last - deck.stat().st_mtime)
-    return seconds
-
-
 def run_bench(bench, corner_names, jobs, out):
     """Run one bench at the corners; return (exit status, [seconds a run], {row: {where: value}})."""
     folder = out / bench
@@ -288,7 +277,7 @@ def run_bench(bench, corner_names, jobs, out):
         say(f"{bench}: no figures read: {error}")
     merge(results, read_log(log_path, bench))
     say(f"{bench}: exit {status} after {wall:.0f} s, log in {os.path.relpath(log_path, ROOT)}")
-    return status, run_seconds(folder, bench), results
+    return status, list(signoff_files.run_seconds(folder, f"spec/{bench}/*/run.sp").values()), results
 
 
 def parse_arguments(argv):

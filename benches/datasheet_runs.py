@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 import signoff_files
-from config_toml import project_and_lock, toml_text
+from config_toml import project_and_lock, write_generated
 from measure import available_gain_db, check_operating_point, column, read_table, scale, tone
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,9 +71,7 @@ def configuration(bench, figures, corners, samples=None, reason=None):
 
 
 def write_configuration(path, document):
-    header = f"# Written by benches/datasheet_runs.py from {PROJECT} and {LIMITS}; do not edit or commit.\n"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(header + toml_text(document))
+    write_generated(path, document, "benches/datasheet_runs.py", (PROJECT, LIMITS))
     say(f"wrote {os.path.relpath(path, ROOT)}")
 
 
@@ -86,12 +84,8 @@ def run_signoff(arguments, log_path):
 
 
 def run_seconds(folder):
-    """Return {run: seconds}, from each run's deck being written to its last file."""
-    seconds = {}
-    for deck in sorted(folder.glob("spec/*/*/run.sp")):
-        last = max(path.stat().st_mtime for path in deck.parent.iterdir())
-        seconds[deck.parent.name] = last - deck.stat().st_mtime
-    return seconds
+    """Return {run: seconds} for every run in folder."""
+    return signoff_files.run_seconds(folder, "spec/*/*/run.sp")
 
 
 # Run folders

@@ -52,3 +52,13 @@ def stream(command, log_path, cwd):
             sys.stdout.flush()
             log.write(line)
         return process.wait()
+
+
+def run_seconds(folder, pattern):
+    """Return {run: seconds} for the run decks that pattern finds under folder, from each
+    deck being written to the last file of its run."""
+    seconds = {}
+    for deck in sorted(Path(folder).glob(pattern)):
+        last = max(path.stat().st_mtime for path in deck.parent.iterdir())
+        seconds[deck.parent.name] = last - deck.stat().st_mtime
+    return seconds
