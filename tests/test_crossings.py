@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import crossings  # noqa: E402
+from config_toml import toml_text  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -35,7 +36,7 @@ def test_logic_supply_follows_analog_supply():
 
 def test_configuration_reads_back():
     document = crossings.configuration()
-    assert tomllib.loads(crossings.toml_text(document)) == document
+    assert tomllib.loads(toml_text(document)) == document
     assert document["kind"] == "models"
     assert "include" not in document
     assert {bench["name"] for bench in document["bench"]} >= set(crossings.BENCHES)
