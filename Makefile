@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build chip test pytest signoff mismatch trim-noise clean layout
+.PHONY: all build chip test pytest signoff mismatch trim-noise clean layout tools packages
 
 all: build
 
@@ -14,9 +14,21 @@ build/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p build
 	iverilog -g2012 -s trim_sar -o $@ $<
 
+# machine's tools and the Python packages of requirements.txt
+tools:
+	@for tool in ngspice iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; install it before running the benches" >&2; exit 1; }; \
+	done
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "make: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "make: no IHP SG13G2 kit under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+
+packages:
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # whole circuit at typical: search, hand-over, conversion
-chip: build
-	signoff sim signoff/ember_mixer.toml chip --corner tt
+chip: tools packages build layout
+	benches/run_chip.sh
 
 # drawn core, from the sizes in cells/mixer_core.spice and cells/if_stage.spice
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -25,9 +37,9 @@ layout:
 	$(KLAYOUT_PYTHON) layout/core.py
 
 # project tests, then sign-off on every configuration
-test: build layout pytest signoff
+test: tools packages build layout pytest signoff
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: build layout
@@ -36,9 +48,17 @@ signoff: build layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# untrimmed DC offset over 200 fixed-seed mismatch samples (review finding R4)
-mismatch: build
-	signoff sim signoff/ember_mixer.toml offset_dc --corner tt --samples 200 --out build/mismatch
+# untrimmed DC offset over 200 fixed-seed mismatch samples, LO at rest
+MISMATCH_JOBS ?= 4
+mismatch: build layout
+	signoff sim signoff/ember_mixer.toml offset_dc --corner tt --samples 200 -j $(MISMATCH_JOBS) --out build/mismatch
+	$(PYTHON) benches/spread.py build/mismatch/spec/offset_dc --figure offset_signed_mv --figure if_level_v --out build/mismatch/spread.md
+
+# LO feedthrough and the LO-on offset over 100 fixed-seed mismatch samples at fast (about 65 CPU-minutes)
+.PHONY: leak-mismatch
+leak-mismatch: build layout
+	signoff sim signoff/ember_mixer.toml leak --corner fast --samples 100 -j $(MISMATCH_JOBS) --out build/leak_mismatch
+	$(PYTHON) benches/spread.py build/leak_mismatch/spec/leak --figure lo_dbm --figure offset_lo_on_mv --limit lo_dbm=-33 --out build/leak_mismatch/spread.md
 
 # trim residual with noisy comparator decisions (second review, case 1)
 trim-noise:
@@ -99,3 +119,15 @@ flow:
 
 clean:
 	rm -rf build
+
+# RF and LO port impedance and return loss at tt, slow and fast, tabulated in build/ports/table.md
+.PHONY: ports
+ports:
+	@test -f build/gds/ember_core.gds || $(MAKE) layout
+	signoff sim signoff/ember_mixer.toml ports --corner tt,slow,fast -j 2 --out build/ports
+	$(PYTHON) benches/port_impedance.py table build/ports
+
+# conventional Gilbert core beside the swapped one at tt, schematics with the extracted Cp, in build/conventional/table.md
+.PHONY: conventional
+conventional:
+	$(PYTHON) benches/conventional/compare.py

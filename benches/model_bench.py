@@ -31,6 +31,7 @@ FIT_BAND = (0.2e9, 8e9)
 FIT_ERROR_DB = 0.2
 HOLD_TOLERANCE_V = 2e-3
 LO_HOLD_V = 0.3
+SOURCE_NOISE_SHARE = math.pi ** 2 / 4
 
 
 class BenchError(Exception):
@@ -157,29 +158,52 @@ def quad_curve(paths, level_v):
     return vin, iout
 
 
-def mixing_figures(path, log_text, rf_dbm, gm_dc, quad):
-    """Input divider, switching factor and the quad's RF factor from the mixing transient."""
+def held_columns(path):
+    """Time, RF pin voltage, quad current and LO at the pair from a held-load transient."""
     time, vin, iout, lo = read_columns(path, "time", "vin", "iout", "lo")
     if not np.all(np.diff(time) > 0):
         raise BenchError(f"{path}: the time column does not rise")
+    return time, vin, iout, lo
+
+
+def held_transconductance(log_text):
+    """The quad's DC step current over its pin voltage with the LO pair and the mixer loads held."""
+    held_gm = (echoed(log_text, "held_step_a") - echoed(log_text, "held_zero_a")) / echoed(log_text, "held_vin_v")
+    if abs(echoed(log_text, "held_level_v") - echoed(log_text, "mixing_level_v")) > HOLD_TOLERANCE_V:
+        raise BenchError("the deck did not hold the mixer loads")
+    if not held_gm > 0:
+        raise BenchError("the held quad shows no DC step")
+    return held_gm
+
+
+def switching_factor(time, vin, iout, held_gm, window):
+    """LO-frequency quad current over twice the held step current: 2/pi for a square wave."""
+    try:
+        switched = abs(measure.tone(time, iout, ember_model.LO_HZ, *window))
+        step_v = measure.mean(time, vin, *window)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    if not step_v > 0:
+        raise BenchError("the DC step across the RF pins is missing")
+    return switched / (2 * held_gm * step_v)
+
+
+def mixing_figures(path, log_text, rf_dbm, gm_dc, quad):
+    """Input divider, switching factor and the quad's RF factor from the mixing transient."""
+    time, vin, iout, lo = held_columns(path)
     try:
         pin = abs(measure.tone(time, vin, ember_model.RF_HZ, *MIXING_WINDOW))
         product = abs(measure.tone(time, iout, ember_model.RF_HZ - ember_model.LO_HZ, *MIXING_WINDOW))
-        switched = abs(measure.tone(time, iout, ember_model.LO_HZ, *MIXING_WINDOW))
-        step_v = measure.mean(time, vin, *MIXING_WINDOW)
         lo_peak = abs(measure.tone(time, lo, ember_model.LO_HZ, *MIXING_WINDOW))
     except ValueError as error:
         raise BenchError(f"{path}: {error}") from None
+    if not pin > 0:
+        raise BenchError("the mixing deck's RF tone is missing")
 
     # normalise by the held quad
-    held_gm = (echoed(log_text, "held_step_a") - echoed(log_text, "held_zero_a")) / echoed(log_text, "held_vin_v")
-    if abs(echoed(log_text, "held_level_v") - echoed(log_text, "mixing_level_v")) > HOLD_TOLERANCE_V:
-        raise BenchError("the mixing deck did not hold the mixer loads")
-    if not (held_gm > 0 and step_v > 0 and pin > 0):
-        raise BenchError("the mixing deck's DC step or RF tone is missing")
-
+    held_gm = held_transconductance(log_text)
+    switching = switching_factor(time, vin, iout, held_gm, MIXING_WINDOW)
     divider = pin / ember_model.emf_peak(rf_dbm)
-    switching = switched / (2 * held_gm * step_v)
     conversion_gm = product / pin / ember_model.compression(*quad, pin, "quad")
     return {
         "divider": divider,
@@ -218,6 +242,7 @@ def chain_figures(dc_paths, ac_path):
         "follower_gain": fits["follower"][0],
         "poles_hz": [fits["mix"][1], fits["if"][1], fits["follower"][1]],
         "chain_vmix": vmix,
+        "chain_vifa": vifa,
         "chain_vout": vout,
         "if_limit_v": float(np.max(np.abs(vifa))),
         "follower_limit_v": float(np.max(np.abs(vout))),
@@ -236,10 +261,10 @@ def dac_levels(log_text):
     return {str(code): echoed(log_text, f"code_{code}_v") for code in DAC_CODES}
 
 
-def transistor_gain(path, rf_dbm):
+def transistor_gain(path, rf_dbm, window=CONVERSION_WINDOW):
     time, pos, neg = read_columns(path, "time", "if_p", "if_n")
     try:
-        phasor = measure.tone(time, pos - neg, ember_model.RF_HZ - ember_model.LO_HZ, *CONVERSION_WINDOW)
+        phasor = measure.tone(time, pos - neg, ember_model.RF_HZ - ember_model.LO_HZ, *window)
         return measure.available_gain_db(abs(phasor), rf_dbm)
     except ValueError as error:
         raise BenchError(f"{path}: {error}") from None
@@ -260,13 +285,14 @@ def environment():
     return folder, header, netlist, os.environ["SIGNOFF_CORNER"]
 
 
-def build_parameters(folder, header, netlist, corner):
-    """Run the block decks and return the model's parameters."""
-    def block(name):
-        return run_deck(folder, name, render_block(BLOCK_DECKS / f"{name}.sp", header, netlist))
+def run_block(folder, header, netlist, name):
+    return run_deck(folder, name, render_block(BLOCK_DECKS / f"{name}.sp", header, netlist))
 
+
+def switching_path(folder, header, netlist):
+    """The quad's DC curve and the mixing figures from the quad and mixing block decks."""
     # sweep the quad
-    log = block("quad")
+    log = run_block(folder, header, netlist, "quad")
     check_lo_hold(log, "quad_lo_hold_v")
     vin, iout = quad_curve([folder / "quad_up.txt", folder / "quad_down.txt"], echoed(log, "quad_level_v"))
     quad = ember_model.check_curve(vin, iout, "quad")
@@ -274,12 +300,54 @@ def build_parameters(folder, header, netlist, corner):
     progress(f"quad: {1e3 * gm_dc:.2f} mS at DC, LO pair held at {echoed(log, 'quad_lo_hold_v'):.3f} V")
 
     # run the mixing transient
-    log = block("mixing")
+    log = run_block(folder, header, netlist, "mixing")
     check_lo_hold(log, "mixing_lo_hold_v")
     mixing = mixing_figures(folder / "mixing.txt", log, CONVERSION_DBM, gm_dc, quad)
     progress(f"mixing: divider {mixing['divider']:.4f}, switching {mixing['switching']:.4f} "
              f"(2/pi {2 / math.pi:.4f}), RF factor {mixing['rf_factor']:.4f}, "
              f"LO at the pair {mixing['lo_v']:.3f} V peak differential")
+    return quad, gm_dc, mixing
+
+
+def ssb_noise_factor(static_factor, divider_static, divider, rf_factor, switching):
+    """SSB noise factor with the static device noise referred through the 28 GHz signal path.
+
+    The source part stays at its square-wave value of pi^2/4, and the device part of the
+    static factor grows by the static path's gain over the converting path's gain, squared.
+    """
+    values = (static_factor, divider_static, divider, rf_factor, switching)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("a noise or path figure is not finite")
+    if static_factor < 1:
+        raise BenchError(f"static noise factor {static_factor:.4g} is below 1")
+    if not min(divider_static, divider, rf_factor, switching) > 0:
+        raise BenchError("a path factor of the noise estimate is not positive")
+    path = divider * rf_factor * switching / divider_static
+    return SOURCE_NOISE_SHARE + (static_factor - 1) / path ** 2
+
+
+def noise_figures(log_text, mixing):
+    """Static and SSB noise figures from the noise deck's log and the mixing figures."""
+    nf_static_db = echoed(log_text, "nf_static_db")
+    divider_static = echoed(log_text, "divider_static")
+    static_factor = 10 ** (nf_static_db / 10)
+    factor = ssb_noise_factor(static_factor, divider_static, mixing["divider"], mixing["rf_factor"],
+                              mixing["switching"])
+    return {
+        "nf_static_db": nf_static_db,
+        "nf_square_db": nf_static_db + 10 * math.log10(SOURCE_NOISE_SHARE),
+        "nf_ssb_db": 10 * math.log10(factor),
+        "divider_static": divider_static,
+        "out_noise_nv": echoed(log_text, "out_noise_nv"),
+    }
+
+
+def build_parameters(folder, header, netlist, corner):
+    """Run the block decks and return the model's parameters."""
+    def block(name):
+        return run_block(folder, header, netlist, name)
+
+    quad, gm_dc, mixing = switching_path(folder, header, netlist)
 
     # sweep the IF chain
     check_lo_hold(block("if_chain"), "chain_lo_hold_v")
@@ -297,8 +365,8 @@ def build_parameters(folder, header, netlist, corner):
     own_mv = 1e3 * echoed(log_comparator, "comparator_noise_v")
     progress(f"comparator: noise bandwidth {enbw_hz / 1e9:.3f} GHz, own noise {own_mv:.3f} mV rms")
 
-    # run the project's noise bench
-    log = run_deck(folder, "noise", render_bench(NOISE_DECK, header, netlist))
+    # run the project's noise deck
+    noise = noise_figures(run_deck(folder, "noise", render_bench(NOISE_DECK, header, netlist)), mixing)
 
     return ember_model.Parameters(
         corner=corner,
@@ -313,10 +381,11 @@ def build_parameters(folder, header, netlist, corner):
         follower_gain=chain["follower_gain"],
         poles_hz=chain["poles_hz"],
         chain_vmix=chain["chain_vmix"].tolist(),
+        chain_vifa=chain["chain_vifa"].tolist(),
         chain_vout=chain["chain_vout"].tolist(),
         dac_levels_v=levels,
-        nf_ssb_db=echoed(log, "nf_ssb_db"),
-        out_noise_nv=echoed(log, "out_noise_nv"),
+        nf_ssb_db=noise["nf_ssb_db"],
+        out_noise_nv=noise["out_noise_nv"],
         comparator_enbw_hz=enbw_hz,
         comparator_noise_mv=own_mv,
     )

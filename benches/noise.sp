@@ -1,4 +1,4 @@
-ember_analog noise figure estimate
+ember_analog static noise with the LO pair held
 .include $ROOT/top/ember_analog.spice
 .include $ROOT/benches/fixture.spice
 
@@ -46,14 +46,14 @@ setplot noise1
 * source noise at the typical corner's 27 C, the only corner of this row
 let f_static = inoise_spectrum^2 / (4 * 1.380649e-23 * 300.15 * 100)
 let nf_static = 10 * log10(f_static)
-* A square-wave LO passes the white output noise unchanged but the signal with a weight of 2/pi,
-* so the estimate adds 3.92 dB. No image term is added, because with the pair held switched
-* the white output noise already holds the source noise folded from every band.
-let nf_ssb = nf_static + 10 * log10(pi^2 / 4)
 echo "nf_static_db = $&nf_static"
 * output noise density at the IF pins, for the trim budget
 let out_noise_nv = onoise_spectrum * 1e9
 echo "out_noise_nv = $&out_noise_nv"
-echo "nf_ssb_db = $&nf_ssb"
+
+* take the RF pin voltage over the source EMF at 1 GHz, the divider of the static path
+ac lin 1 1e9 1e9
+let divider_static = mag(v(rf_p) - v(rf_n))
+echo "divider_static = $&divider_static"
 .endc
 .end

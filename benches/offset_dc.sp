@@ -25,5 +25,7 @@ let offset = (v(if_p) - v(if_n)) * 1000
 let magnitude = abs(offset)
 echo "offset_signed_mv = $&offset"
 echo "offset_dc_mv = $&magnitude"
+let level = (v(if_p) + v(if_n)) / 2
+echo "if_level_v = $&level"
 .endc
 .end

@@ -37,13 +37,19 @@ Xload if_p if_n if_load
 + v(xdut.xbias.nlob) v(xdut.xbias.pfix) v(xdut.xbias.nb) v(xdut.xbias.pg)
 + v(xdut.xbias.x1) v(xdut.xbias.x2) v(xdut.xbias.pv) v(xdut.xbias.ev) v(xdut.xcmp.emit) v(xdut.xcmp.pren) v(xdut.xcmp.prep)
 + v(xdut.xcmp.ca) v(xdut.xcmp.cb) v(xdut.xcmp.vcas) v(xdut.xcmp.vcd)
-+ v(xdut.xcore.xif_ena) v(xdut.xcore.xif_enb) v(xdut.xcore.xif_epa) v(xdut.xcore.xif_epb) v(xdut.xcore.xif_et)
++ v(xdut.xcore.xif_ep1) v(xdut.xcore.xif_ep2) v(xdut.xcore.xif_ep3) v(xdut.xcore.xif_ep4)
++ v(xdut.xcore.xif_en1) v(xdut.xcore.xif_en2) v(xdut.xcore.xif_en3) v(xdut.xcore.xif_en4) v(xdut.xcore.xif_et)
 + v(xdut.xcore.xif_tail) v(xdut.xcore.xmix_e1a) v(xdut.xcore.xmix_e1b) v(xdut.xcore.xmix_e1c)
-+ v(xdut.xcore.xmix_e1d) v(xdut.xcore.xmix_e2a) v(xdut.xcore.xmix_e2b) v(xdut.xcore.xmix_e2c)
-+ v(xdut.xcore.xmix_e2d) v(xdut.xcore.xmix_e3a) v(xdut.xcore.xmix_e3b) v(xdut.xcore.xmix_e3c)
-+ v(xdut.xcore.xmix_e3d) v(xdut.xcore.xmix_e4a) v(xdut.xcore.xmix_e4b) v(xdut.xcore.xmix_e4c)
-+ v(xdut.xcore.xmix_e4d) v(xdut.xcore.xmix_ea) v(xdut.xcore.xmix_eb) v(xdut.xcore.xmix_et)
-+ v(xdut.xcore.xmix_tail) v(xdut.xlobuf.cn) v(xdut.xlobuf.cp) v(xdut.xlobuf.tail)
++ v(xdut.xcore.xmix_e1d) v(xdut.xcore.xmix_e1e) v(xdut.xcore.xmix_e1f) v(xdut.xcore.xmix_e1g)
++ v(xdut.xcore.xmix_e1h) v(xdut.xcore.xmix_e2a) v(xdut.xcore.xmix_e2b) v(xdut.xcore.xmix_e2c)
++ v(xdut.xcore.xmix_e2d) v(xdut.xcore.xmix_e2e) v(xdut.xcore.xmix_e2f) v(xdut.xcore.xmix_e2g)
++ v(xdut.xcore.xmix_e2h) v(xdut.xcore.xmix_e3a) v(xdut.xcore.xmix_e3b) v(xdut.xcore.xmix_e3c)
++ v(xdut.xcore.xmix_e3d) v(xdut.xcore.xmix_e3e) v(xdut.xcore.xmix_e3f) v(xdut.xcore.xmix_e3g)
++ v(xdut.xcore.xmix_e3h) v(xdut.xcore.xmix_e4a) v(xdut.xcore.xmix_e4b) v(xdut.xcore.xmix_e4c)
++ v(xdut.xcore.xmix_e4d) v(xdut.xcore.xmix_e4e) v(xdut.xcore.xmix_e4f) v(xdut.xcore.xmix_e4g)
++ v(xdut.xcore.xmix_e4h) v(xdut.xcore.xmix_ea) v(xdut.xcore.xmix_eb) v(xdut.xcore.xmix_et)
++ v(xdut.xcore.xmix_tail) v(xdut.xlobuf.cn) v(xdut.xlobuf.cp) v(xdut.xlobuf.tail) v(xdut.xfol.sp)
++ v(xdut.xfol.sn)
 .tran 2p 8n 0 2p
 .control
 run

@@ -39,7 +39,7 @@ XMNlo vg_lo vg_lo gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * 100 uA sinks pull the RF and LO-input levels down from vcc, the RF one PTAT
 * They sit 0.35 V and 0.4 V under vcc, so an npn13G2 here would see up to 2.3 V.
-XMNrf rf_bias vg_fol gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNrf rf_bias vg_fol gnd gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNloin lo_in_bias vg_lo gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PTAT loop, 58 uA from VT ln 8 over 960 ohm
@@ -98,7 +98,7 @@ XRif eif gnd gnd rppd w=2u l=13.96u b=0
 XCvbif vb_if gnd cap_cmim w=10u l=10u
 
 * follower sink reference
-XMNfol vg_fol vg_fol gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNfol vg_fol vg_fol gnd gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * wire loads
 Cw1 iref gnd 10f

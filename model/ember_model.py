@@ -103,6 +103,27 @@ def compression(inputs, outputs, amplitude, name="transfer"):
     return describing_gain(inputs, outputs, amplitude, name) / small_signal_slope(inputs, outputs, name)
 
 
+def monotonic(inputs, outputs):
+    """A swept transfer as a rising input with one output a point, for a stage that is driven through another."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    order = np.argsort(inputs)
+    inputs, keep = np.unique(inputs[order], return_index=True)
+    return inputs, outputs[order][keep]
+
+
+def one_db_input(inputs, outputs, name="transfer"):
+    """Input amplitude at which the describing gain is 1 dB under the small-signal slope; None past the sweep."""
+    inputs, outputs = check_curve(inputs, outputs, name)
+    reach = min(-inputs[0], inputs[-1])
+
+    def loss(amplitude):
+        return 20 * math.log10(compression(inputs, outputs, amplitude, name)) + 1
+
+    if loss(reach) > 0:
+        return None
+    return optimize.brentq(loss, 10 * SMALL_FRACTION * reach, reach, xtol=1e-6)
+
+
 # IF roll-off
 
 def pole_response(freq, poles_hz):
@@ -171,6 +192,7 @@ class Parameters:
     follower_gain: float
     poles_hz: list
     chain_vmix: list
+    chain_vifa: list
     chain_vout: list
     dac_levels_v: dict
     nf_ssb_db: float
@@ -201,6 +223,8 @@ class Model:
         self.p = parameters
         self.quad = check_curve(parameters.quad_vin, parameters.quad_iout, "quad")
         self.chain = check_curve(parameters.chain_vmix, parameters.chain_vout, "IF chain")
+        self.if_stage = check_curve(parameters.chain_vmix, parameters.chain_vifa, "IF stage")
+        self.followers = check_curve(*monotonic(parameters.chain_vifa, parameters.chain_vout), "followers")
         for name in ("divider", "gm_dc", "switching", "rf_factor", "load_ohms", "if_gain", "follower_gain"):
             value = getattr(parameters, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
@@ -241,6 +265,26 @@ class Model:
         if loss(low_dbm) <= 0 or loss(high_dbm) >= 0:
             raise ModelError(f"no 1 dB compression point between {low_dbm:g} dBm and {high_dbm:g} dBm")
         return optimize.brentq(loss, low_dbm, high_dbm, xtol=1e-3)
+
+    def budget(self, rf_dbm):
+        """Each stage's small-signal gain, 1 dB compression input, and input, output and compression at rf_dbm."""
+        pins = self.pin_amplitude(rf_dbm)
+        mix = self.p.load_ohms * self.if_current(rf_dbm)
+        ifa = self.p.if_gain * compression(*self.if_stage, mix, "IF stage") * mix
+        out = self.p.follower_gain * compression(*self.followers, ifa, "followers") * ifa
+        quad_gain = self.transconductance * self.p.switching * self.p.load_ohms
+        stages = [
+            ("RF divider", self.p.divider, None, emf_peak(rf_dbm), pins, 1.0),
+            ("quad and switching", quad_gain, self.quad, pins, mix, compression(*self.quad, pins, "quad")),
+            ("IF stage", self.p.if_gain, self.if_stage, mix, ifa, compression(*self.if_stage, mix, "IF stage")),
+            ("followers", self.p.follower_gain, self.followers, ifa, out,
+             compression(*self.followers, ifa, "followers")),
+        ]
+        rows = []
+        for name, gain, curve, into, out_of, kept in stages:
+            rows.append({"stage": name, "gain": gain, "p1db_input_v": one_db_input(*curve, name) if curve else None,
+                         "input_v": into, "output_v": out_of, "compression_db": 20 * math.log10(kept)})
+        return rows
 
     def droop_db(self):
         return abs(20 * math.log10(self.rolloff(FLAT_HIGH_HZ) / self.rolloff(FLAT_LOW_HZ)))
@@ -409,9 +453,24 @@ def run_if_spectrum(model, out, rf_dbm=-30.0, top_hz=200e9, resolution_hz=10e6, 
     return rows
 
 
+def budget_markdown(model, rf_dbm):
+    """The chain budget as a table, amplitudes in volts peak differential."""
+    lines = [f"Corner {model.p.corner}, RF {rf_dbm:g} dBm, P1dB {model.p1db_dbm():.2f} dBm, "
+             f"small-signal gain {model.small_signal_gain_db():.2f} dB", "",
+             "| Stage | Gain | 1 dB compression at its input (V) | Input (V) | Output (V) | Compression (dB) |",
+             "|---|---|---|---|---|---|"]
+    for row in model.budget(rf_dbm):
+        limit = row["p1db_input_v"]
+        limit_text = "linear" if row["stage"] == "RF divider" else (f"{limit:.3f}" if limit else "past the sweep")
+        lines.append(f"| {row['stage']} | {row['gain']:.3f} | {limit_text} | {row['input_v']:.4f} | "
+                     f"{row['output_v']:.4f} | {row['compression_db']:.2f} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records from the ember-mixer model")
-    parser.add_argument("record", choices=["summary", "intermod", "if-spectrum"])
+    parser.add_argument("record", choices=["summary", "budget", "intermod", "if-spectrum"])
+    parser.add_argument("--rf-dbm", type=float, default=-15.0, help="RF level of the budget table")
     parser.add_argument("--parameters", required=True, help="model.json written by the model bench")
     parser.add_argument("--out", help="CSV file to write")
     arguments = parser.parse_args(argv)
@@ -422,6 +481,8 @@ def main(argv=None):
             run_intermod(model, arguments.out or "build/model/intermod.csv")
         elif arguments.record == "if-spectrum":
             run_if_spectrum(model, arguments.out or "build/model/if_spectrum.csv")
+        elif arguments.record == "budget":
+            print(budget_markdown(model, arguments.rf_dbm))
         else:
             print(f"gain_db = {model.gain_db():.4g}")
             print(f"p1db_dbm = {model.p1db_dbm():.4g}")

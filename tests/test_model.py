@@ -35,10 +35,33 @@ def linear_parameters(**changes):
         nf_ssb_db=8.0, out_noise_nv=12.0, comparator_enbw_hz=1e9, comparator_noise_mv=0.3,
     )
     values.update(changes)
+    values.setdefault("chain_vifa", (2.0 * np.asarray(values["chain_vmix"])).tolist())
     return ember_model.Parameters(**values)
 
 
 # Gain
+
+def test_one_db_input_of_a_cubic():
+    print("1 dB compression input of y = x - x^3/3 against its describing function")
+    # the fundamental gain is 1 - A^2/4, which falls by 1 dB at A = 0.6594
+    sweep = np.linspace(-0.9, 0.9, 1801)
+    assert ember_model.one_db_input(sweep, sweep - sweep ** 3 / 3) == pytest.approx(0.6594, abs=1e-3)
+    assert ember_model.one_db_input(sweep, 3 * sweep) is None
+
+
+def test_budget_of_linear_blocks():
+    print("chain budget of linear blocks: gains multiply and nothing compresses")
+    model = ember_model.Model(linear_parameters())
+    rows = model.budget(-15)
+    assert [row["stage"] for row in rows] == ["RF divider", "quad and switching", "IF stage", "followers"]
+    assert rows[1]["gain"] == pytest.approx(0.04 * 2 / math.pi * 120.0, rel=1e-9)
+    assert rows[2]["gain"] == 2.0 and rows[3]["gain"] == 0.7
+    emf = ember_model.emf_peak(-15)
+    assert rows[-1]["output_v"] == pytest.approx(emf * 0.8 * 0.04 * 2 / math.pi * 120.0 * 2.0 * 0.7, rel=2e-3)
+    assert all(abs(row["compression_db"]) < 0.01 for row in rows)
+    for earlier, later in zip(rows, rows[1:]):
+        assert later["input_v"] == pytest.approx(earlier["output_v"], rel=2e-3)
+
 
 def test_gain_by_hand():
     print("gain of ideal blocks against a hand calculation")

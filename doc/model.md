@@ -27,6 +27,30 @@ The mixer loads are held at their own level by voltage sources in quad.sp and mi
 
 Note that the static transfers differ from the mid-band gains by a few percent (the followers give 0.771 at DC and 0.752 from 200 MHz up, the IF stage 2.197 and 2.162). The .ac response moves below 100 MHz, where the HBTs' self-heating (a thermal time constant near 5 ns) still follows the signal, and a 1 GHz IF does not see it. The model therefore takes only the shape of each DC transfer and takes the gain from the mid-band fit. The poles are fitted from 0.2 GHz to 8 GHz, twice the top of the IF band, where each stage fits a single pole within 0.13 dB. Above 8 GHz the poles are an extrapolation.
 
+## Switching against LO drive
+
+The lo_drive bench (benches/lo_drive.sp, measured by benches/lo_drive.py) runs the conversion of the conversion bench at LO -6 dBm, 0 dBm and +6 dBm, and measures the switching factor at each level as the mixing block deck does: an 8 mV DC step across the RF pins, the mixer loads held at their own level, and the 27 GHz component of the quad's current over twice the step current that the held quad carries. The project row lo_drive (at most 1 dB) reads gain_change_db, the larger magnitude of the gain's change from 0 dBm to either end. The conversion transients run to 2.5 ns and are measured from 1.4 ns to 2.4 ns, and the held transients run to 1.25 ns and are measured from 0.2 ns to 1.2 ns. Windows placed later in 3 ns and 1.5 ns runs at tt and fast (on an earlier state of the re-size) moved the gains by at most 0.004 dB and the switching factor by 0.2%, and the 0 dBm gain at tt came within 0.002 dB of the conversion bench's.
+
+Each cell gives the figures at -6 dBm, 0 dBm and +6 dBm of LO, from the extracted core with the chain part-way through a re-size (runs build/runs/drive/final_lo_* of 2026-12-21). The LO at the pair is the peak differential voltage at 27 GHz between the LO pair's bases.
+
+| Corner | LO at the pair (V) | c_sw | Gain (dB) | gain_change_db | CPU-s |
+|---|---|---|---|---|---|
+| tt, 27 °C | 0.309, 0.311, 0.303 | 0.450, 0.453, 0.463 | 13.53, 13.58, 13.63 | 0.051 | 66 |
+| slow, -20 °C | 0.286, 0.283, 0.276 | 0.443, 0.447, 0.456 | 12.43, 12.49, 12.55 | 0.062 | 80 |
+| fast, 85 °C | 0.316, 0.324, 0.320 | 0.459, 0.462, 0.471 | 14.56, 14.61, 14.64 | 0.053 | 84 |
+| slow, 85 °C | 0.293, 0.300, 0.298 | 0.433, 0.436, 0.443 | 12.07, 12.12, 12.15 | 0.053 | 66 |
+
+You run the bench at one corner, or at another temperature, with
+
+    signoff sim signoff/ember_mixer.toml lo_drive --corner fast --out build/runs/drive/fast
+    signoff sim signoff/ember_mixer.toml lo_drive --corner slow --at temp=85 --out build/runs/drive/slow_85
+
+The row lo_drive runs at the locked corners only. The slow corner at 85 °C was run with --at temp=85 to show the deck at the point where the conversion deck stopped at +3 dBm. At tt, 85 °C the bench ran on the circuit of 02:22 UTC (gain change 0.056 dB, switching factors 0.446, 0.449 and 0.457, run build/runs/drive/lo_tt_85), but on the later circuit its operating point with the mixer loads held at 0.1 ohm failed (gmin and source stepping both failed, run build/runs/drive/final_lo_tt_85). The same circuit's held operating point converged with 0.3 ohm and 1 ohm and failed with 0.5 ohm, so that convergence is fragile, and the mixing block deck, which holds the loads the same way, shares it.
+
+The LO buffer limits, so the LO at the pair stays between 0.28 V and 0.33 V peak differential over the 12 dB, and the switching factor rises by only 2% to 3% from -6 dBm to +6 dBm. The switching loss is therefore not a shortage of LO drive, and more LO power does not recover it.
+
+At +6 dBm the limiting pair of the LO buffer saturates at its input peak. At 85 °C the conversion deck's trapezoidal 3 ps step stopped there with 'timestep too small' (fast, 55 ps into the transient), so the bench runs that level alone with a 2 ps maximum step, which makes that level about 1.5 times as costly. At tt, 27 °C, where the 3 ps step also runs, the two steps gave +6 dBm gains 0.03 dB apart and switching factors of 0.455 (3 ps) and 0.463 (2 ps). These did not get past the stop at fast, 85 °C: a decided comparator latch in the operating point (.nodeset and .ic), a ramped LO start over 300 ps, a 0.3 ps first step, 100 Newton iterations a step, device bypass off and xmu = 0.45. reltol = 1e-4 ran as well, at about twice the cost. Gear was not needed.
+
 ## Compression and spectra
 
 Compression comes from two static transfers: the quad's current against the pin voltage and the IF output against the mixer loads' differential voltage. The followers limit first, at 0.233 V peak differential into 100 ohm, and the IF stage at 0.386 V at its own output. At the 1 dB compression point (-23.0 dBm) the IF chain gives 0.75 dB of the loss and the quad 0.24 dB.
@@ -41,7 +65,45 @@ The capture range is the smaller side of the DAC range, less the largest step, l
 
 ## Noise
 
-The noise figure is the estimate of benches/noise.sp, run by the model bench: the static noise factor from .noise with the LO pair held switched, times pi^2/4. The decision noise at the comparator combines the output noise density over the preamplifier's noise bandwidth with the preamplifier's own noise referred to its input. The comparator block deck (benches/model/comparator.sp) takes the bandwidth from the integral of the squared .ac response and the own noise from .noise, with the latch in reset. Both are estimates, because ngspice's devices are silent in transient.
+The noise bench (benches/noise_bench.py) gives the SSB noise figure at 28 GHz as an estimate. It runs the quad and mixing block decks for the 28 GHz path, and then benches/noise.sp, which holds the LO pair switched with 100 uA between its bases and runs .noise at 1 GHz from the RF source's EMF to the IF pins. Two quantities of that deck feed the estimate: inoise_spectrum, the input-referred noise, which gives the static noise factor F_0 (nf_static_db), and the RF pin voltage of an .ac run at 1 GHz with a 1 V EMF, which gives the static divider D_0 (divider_static). onoise_spectrum gives the output noise density for the trim budget and does not enter the noise figure.
+
+With the LO pair held, the source reaches the IF pins through
+
+    H_0 = D_0 g_m Z_IF
+
+and while the LO runs, the 28 GHz signal reaches them through
+
+    H = D g_m k_rf c_sw Z_IF
+
+where Z_IF is the transfer from the quad's differential current to the IF pins at 1 GHz, the same in both cases. The static factor splits into the source and the device parts,
+
+    F_0 = 1 + N_dev / (4 k T R_s |H_0|^2)
+
+and N_dev, the device noise at the IF pins, is taken at its held value while the LO runs. The LO pair's own noise is common mode at the balanced quad, and each quad pair adds its noise for the half cycle in which it conducts. The source noise reaches the IF from the RF band and the image band, and from the bands around the odd LO harmonics, which for a square wave add up to pi^2/4 times the RF band. The SSB noise factor is therefore
+
+    F = pi^2/4 + (F_0 - 1) (D_0 / (D k_rf c_sw))^2
+
+With D = D_0, k_rf = 1 and c_sw = 2/pi it is F_0 pi^2/4, the estimate that the bench gave before (nf_square_db). The source term is the square-wave value and therefore an upper bound, because the divider and the quad fall off at the harmonic bands. The RF and image bands alone give 2 in place of pi^2/4, which would lower the figure below by 0.12 dB. The figure stays an estimate, because .noise sees one operating point and ngspice's devices are silent in transient, so noise that the switching itself adds or folds (the LO pair during its transitions, the tail near the LO harmonics) is not simulated.
+
+You run the bench with
+
+    signoff sim signoff/ember_mixer.toml noise --corner tt --out build/runs/drive/noise_tt
+
+It prints each term. At tt (run build/runs/drive/final_noise_tt of 2026-12-21, extracted core, with the chain part-way through a re-size) it took 29 CPU-s:
+
+| Figure | Meaning | tt |
+|---|---|---|
+| nf_static_db | 10 log F_0 | 4.44 dB |
+| divider_static | D_0 | 0.964 |
+| divider | D | 0.687 |
+| rf_factor | k_rf | 1.059 |
+| switching | c_sw | 0.453 |
+| nf_square_db | 10 log (F_0 pi^2/4) | 8.36 dB |
+| nf_ssb_db | 10 log F, read by the stretch row noise_figure (at most 14 dB) | 12.47 dB |
+
+The model bench reports the same estimate from its own mixing and noise runs.
+
+The decision noise at the comparator combines the output noise density over the preamplifier's noise bandwidth with the preamplifier's own noise referred to its input. The comparator block deck (benches/model/comparator.sp) takes the bandwidth from the integral of the squared .ac response and the own noise from .noise, with the latch in reset. This is also an estimate, because ngspice's devices are silent in transient.
 
 ## Running the model
 
