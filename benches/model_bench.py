@@ -454,7 +454,7 @@ def main(argv=None):
     sweep.add_argument("--out", default="build/model/compression.csv")
     sweep.add_argument("--low", type=float, default=-35.0)
     sweep.add_argument("--high", type=float, default=-5.0)
-    sweep.add_argument("--step", type=float, default=5.0)
+    sweep.add_argument("--step", type=float, default=2.5)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "compression":

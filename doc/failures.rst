@@ -223,3 +223,52 @@ Runs on a tree ahead of the committed circuit
    circuit changes and gave 16.17 dB against the 15.61 dB of the CI run it
    was to be set beside. Datasheet runs are made on a clean export of a
    named commit.
+
+PMOS bleed could not keep the IF stage's drop at 0.2 V
+   The plan kept a 2.7 mA IF tail's load drop at 0.2 V with sg13_hv PMOS
+   bleed currents into the loads. A resistive load can only rise by its own
+   drop, and a bleed source stops sourcing when its drain reaches vcc less
+   its saturation voltage, so with a 0.2 V drop the output could swing up by
+   about 0.1 V where -15 dBm needs 0.28 V a side. The IF stage has no bleed.
+   Its loads drop 0.32 V at tt (200 ohm at 1.6 mA a side), which leaves the
+   IF level at 1.218 V at slow, 85 °C (project row if_level, at least 1.2 V).
+
+Class A followers would have cost 10 mW
+   Into 100 ohm, -15 dBm needs 0.4 V peak differential, 4 mA of load current.
+   A follower transient at tt with 2.5 mA sinks compressed by 1.2 dB at that
+   level, and 4.6 mA sinks (9.2 mA in all) were needed to bring it under
+   0.3 dB. A cross-coupled pair that steers 6 mA between the two sides, with
+   0.3 mA standing sinks, compressed by 0.16 dB at the same level for 6.6 mA.
+   The pair is a positive-feedback loop, so the unloaded IF port's real part
+   and a kick at it are rows (if_port_passive, if_port_kick).
+
+Trim step 3.29 mV after the re-size
+   The followers' gain rose from 0.75 to 0.93 and the IF stage's from 2.16 to
+   2.54, and the step rose with them. The DAC reference mirror went from four
+   to six units, so a unit carries a sixth of the reference current.
+
+Untrimmed offset 16.6 mV to 17.3 mV with eight quad instances a device
+   The first re-sized chain gave 16.6 mV sigma on the schematic (200 samples,
+   LO at rest). Runs with one block's devices mismatch-free showed the quad
+   carrying 11 mV to 15 mV of it, more than the plan's 9.5 mV, because the
+   degeneration raises the quad's gain at rest (each pair at half the tail)
+   against its switching gain. The rppd loads' own mismatch was the next
+   term. The mixer loads went to 31 um2 and the IF loads to 11 um2, the
+   followers to four instances a side, and the IF stage's gain went back from
+   2.6 to 2.3 once the extracted gain allowed it. The figure is 14.5 mV on
+   the extracted core (doc/attempts/untrimmed_offset.md).
+
+The drawn 32-instance quad lost 1.7 dB against its schematic
+   The first drawing of eight instances a device gave each RF pin 26 fF of
+   wiring (base busses on every row), the 32 emitter lanes 82 fF and the
+   mixer outputs 48 fF, and cost 1.7 dB where the 16-instance core had cost
+   0.9 dB. Rows now face each other in pairs and share one base bus, and each
+   emitter resistor sits beside its transistor, which brought the RF pins to
+   16.5 fF and the loss to 1.3 dB.
+
+IF flatness 2.26 dB at slow, 85 °C
+   The re-sized mixer load (135 ohm) sees about 164 fF on the extracted core
+   (sixteen quad collectors, the IF stage's four instances, the DAC switches'
+   drains and 37 fF of wiring), which put its pole at 7.25 GHz at tt. The
+   DAC switches went from 1 um to 0.5 um a unit, which took 14 fF off each
+   node and brought the slow, 85 °C figure to 2.03 dB.

@@ -45,6 +45,7 @@ CURRENTS = {
     "quad_row": (0.371, "two quad instances on each row bus"),
     "emitter_strip": (0.743, "four quad instances into each strip's ea or eb lane"),
     "mix_trunk": (2.97, "sixteen quad instances into mix_p or mix_n"),
+    "trunk_half": (1.49, "eight quad instances, the far half of a mix_p, mix_n, ea or eb trunk"),
     "mix_load": (3.36, "mixer load average 3.16 mA at code 32, with the DAC's whole 0.40 mA on one side"),
     "load_segment": (1.68, "half a mixer load, each load drawn in two segments"),
     "vcc": (10.44, "both mixer loads (3.16 mA each) and both IF loads (2.06 mA each)"),
@@ -71,7 +72,7 @@ IF_ROW = "PNNPPNNP"
 LOADS = "DABBAD"
 # The IF loads are drawn whole: a 1 um wide half of one could not take the Metal1 and Via1 its current needs.
 IF_LOADS = "DABD"
-MIX_TRUNK = 3.8  # mixer output trunks, over the inner columns
+MIX_TRUNK = 3.0  # mixer output trunks, over the inner columns
 RF_TRUNK = 6.8  # RF trunks, outside the mixer output trunks and far from each other
 FEEDS = {"rf_p": 0, "rf_n": 1}  # the pair whose outer base bus takes each RF feed
 BUS_SPLIT = 1.0  # each base bus from the middle of its shared ring
@@ -254,6 +255,16 @@ class Core:
         self.layout.write(str(path), options)
 
 
+def past_half(feeds):
+    """Index of the first of a trunk's (position, instances) feeds, counted from its far end, that takes it past half its instances."""
+    total, half = 0, sum(count for _, count in feeds) / 2
+    for index, (_, count) in enumerate(feeds):
+        if total + count > half:
+            return index
+        total += count
+    return len(feeds) - 1
+
+
 def progress(message):
     print(f"core.py: {message}", flush=True)
 
@@ -384,7 +395,18 @@ def draw(path):
         trunk_low[net] = min(trunk_low.get(net, bus_y), bus_y)
         trunk_high[net] = max(trunk_high.get(net, bus_y), bus_y)
     for net, x in trunks.items():
-        wire("Metal5", x, trunk_low[net], x, trunk_high[net], trunk_width if net.startswith("mix") else WIDE)
+        if not net.startswith("mix"):
+            wire("Metal5", x, trunk_low[net], x, trunk_high[net])
+            continue
+
+        # narrow each mixer output trunk where it carries no more than half its rows
+        levels = sorted((bus_y, len(taps)) for (bus_y, bus_net), taps in busses.items() if bus_net == net)
+        split = past_half(levels)
+        half = width("trunk_half", "Metal5")
+        wire("Metal5", x, trunk_low[net], x, levels[split][0], half)
+        middle = (levels[split - 1][0] + levels[split][0]) / 2
+        core.section("trunk_half", "Metal5", x - half / 2 - 0.1, middle, x + half / 2 + 0.1, middle)
+        wire("Metal5", x, levels[split][0], x, trunk_high[net], trunk_width)
 
     # join each strip's resistors on a lane to the side trunk, which runs on Metal4 to stay off the substrate
     for (strip, sign), ends in lanes.items():
@@ -437,7 +459,15 @@ def draw(path):
         y = strip.center().y
         trunk_x = sign * side_center
         drop = strip.bottom + side_width / 2
-        wire("Metal4", trunk_x, strips[0] - strip_height / 2, trunk_x, drop, side_width)
+
+        # narrow the trunk where it carries no more than half its strips
+        feeds = sorted(((strips[level] - strip_height / 2, len(ends)) for (level, way), ends in lanes.items() if way == sign), reverse=True)
+        split = past_half(feeds)
+        half = width("trunk_half", "Metal4")
+        wire("Metal4", trunk_x, feeds[0][0], trunk_x, feeds[split][0], half)
+        middle = (feeds[split - 1][0] + feeds[split][0]) / 2
+        core.section("trunk_half", "Metal4", trunk_x - half / 2 - 0.1, middle, trunk_x + half / 2 + 0.1, middle)
+        wire("Metal4", trunk_x, feeds[split][0], trunk_x, drop, side_width)
         via(trunk_x, drop, 2, 4, columns=3, rows=math.ceil(core.count("ea_eb", "Via2") / 3), path="ea_eb")
         box("Metal2", trunk_x, strip.bottom, strip.right if sign > 0 else strip.left, strip.bottom + side_width)
         middle = (trunk_x + (strip.left if sign > 0 else strip.right)) / 2
@@ -523,19 +553,25 @@ def draw(path):
     mix_n_y = array_top + 0.6 + mix_lane / 2
     mix_p_y = mix_n_y + mix_lane + LANE_GAP
     load_y = mix_p_y + mix_lane / 2 + 0.8 - load_low.center().y
-    spans = {"mix_p": (edge, 1.5 * load_pitch), "mix_n": (-0.5 * load_pitch, -edge)}
+    stub_width = width("load_segment", "Metal2")
+    stub_cuts = core.count("load_segment", "Via2")
+    stub = max(stub_width, min(stub_cuts, 3) * PITCH - CUT_SPACE + 2 * ENCLOSURE)
     lane_cuts = core.count("mix_trunk", "Via3")
+    lane_via = 3 * PITCH - CUT_SPACE + 2 * ENCLOSURE
     for net, y in (("mix_p", mix_p_y), ("mix_n", mix_n_y)):
-        wire("Metal3", *spans[net][:1], y, spans[net][1], y, mix_lane)
-        core.section("mix_load", "Metal3", trunks[net] + 1.5, y - mix_lane / 2 - 0.1, trunks[net] + 1.5, y + mix_lane / 2 + 0.1)
+        # draw each lane only from its load stubs to its trunk; the port labels sit on the trunk vias
+        ends = [(k - 2.5) * load_pitch for k, kind in enumerate(LOADS) if kind == ("A" if net == "mix_p" else "B")]
+        left = min(ends + [trunks[net]]) - max(stub, lane_via) / 2 + mix_lane / 2
+        right = max(ends + [trunks[net]]) + max(stub, lane_via) / 2 - mix_lane / 2
+        wire("Metal3", left, y, right, y, mix_lane)
+        inner = trunks[net] - math.copysign(0.5, trunks[net])
+        core.section("mix_load", "Metal3", inner, y - mix_lane / 2 - 0.1, inner, y + mix_lane / 2 + 0.1)
         via(trunks[net], y, 3, 5, columns=3, rows=math.ceil(lane_cuts / 3), path="mix_trunk")
-        label(net, "Metal3", spans[net][0] if net == "mix_p" else spans[net][1], y)
+        label(net, "Metal3", trunks[net], y)
         wire("Metal5", trunks[net], trunk_high[net], trunks[net], y, trunk_width)
         core.section("mix_trunk", "Metal5", trunks[net] - trunk_width / 2 - 0.1, array_top, trunks[net] + trunk_width / 2 + 0.1, array_top)
     vcc_low = load_y + load_high.top + 0.3
     rail_height = width("vcc", "Metal2")
-    stub_width = width("load_segment", "Metal2")
-    stub_cuts = core.count("load_segment", "Via2")
     for k, kind in enumerate(LOADS):
         x = (k - 2.5) * load_pitch
         move = core.place(load, x - load_w / 2, load_y)
@@ -551,7 +587,6 @@ def draw(path):
         target = mix_p_y if kind == "A" else mix_n_y
         columns = min(stub_cuts, 3)
         rows_needed = math.ceil(stub_cuts / columns)
-        stub = max(stub_width, columns * PITCH - CUT_SPACE + 2 * ENCLOSURE)
         box("Metal2", x - stub / 2, pad.top, x + stub / 2, target - (rows_needed * PITCH - CUT_SPACE) / 2 - ENCLOSURE)
         core.section("load_segment", "Metal2", x - stub / 2 - 0.1, (pad.bottom + target) / 2, x + stub / 2 + 0.1, (pad.bottom + target) / 2)
         core.cuts("Via2", x, target, columns, rows_needed)
@@ -615,9 +650,9 @@ def draw(path):
     if_res, (ir_low, ir_high) = core.rppd(stage["XRpa"])
     if_res_y = if_y - if_ring.bottom + RING_EDGE + CLEAR + RES_EDGE
     base_y = if_y - if_b.center().y
-    # mix_p's base line lies on the strips and mix_n's above, over the ring, the one place where p and n differ
+    # mix_p's base line lies on the strips and mix_n's above, over the ring; either one higher costs more where it crosses the emitter risers
     base_lines = {"mix_p": base_y, "mix_n": base_y + IF_BASE_GAP}
-    used = {"P": 0, "N": 0}
+    used, base_taps = {"P": 0, "N": 0}, {}
     for c, kind in enumerate(IF_ROW):
         instance = f"XQ{kind.lower()}{'abcd'[used[kind]]}"
         used[kind] += 1
@@ -640,6 +675,7 @@ def draw(path):
         if any(abs(tx - x) < load_stub / 2 + PAD / 2 + 0.21 for x in load_stubs):
             sys.exit(f"core.py: the IF collector stub at x = {tx:.2f} runs into an IF load's stub")
         bx = x + sign * TAP
+        base_taps.setdefault(base_net, []).append(bx)
         core.tap(bx, base_y, 1)
         if base_lines[base_net] > base_y + 0.01:
             core.stub(bx, base_y + 0.3, base_lines[base_net])
@@ -656,7 +692,7 @@ def draw(path):
 
     # bring the mixer outputs up to the IF pair's base lines, and join its resistors in the tail lane
     for net, y in base_lines.items():
-        wire("Metal3", if_columns[0] - TAP - 0.4, y, if_columns[-1] + TAP + 0.4, y)
+        wire("Metal3", min(base_taps[net] + [trunks[net]]), y, max(base_taps[net] + [trunks[net]]), y)
         via(trunks[net], y, 3, 4)
         wire("Metal4", trunks[net], mix_p_y if net == "mix_p" else mix_n_y, trunks[net], y)
     tail_lane = width("if_side", "Metal2")
