@@ -1,9 +1,9 @@
 * Swapped-port Gilbert mixer core
 .subckt mixer_core mix_p mix_n rf_p rf_n lo_p lo_n rf_bias lo_bias vb_mix vcc gnd
 
-* 135 ohm loads, 31 um2 each so that their mismatch stays under a third of the quad's
-XRlp vcc mix_p gnd rppd w=8u l=3.88u b=0
-XRln vcc mix_n gnd rppd w=8u l=3.88u b=0
+* 126 ohm loads, 29 um2 each so that their mismatch stays under a third of the quad's
+XRlp vcc mix_p gnd rppd w=8u l=3.61u b=0
+XRln vcc mix_n gnd rppd w=8u l=3.61u b=0
 
 * RF base bias, 2 kohm keeps the RF pins unloaded at 28 GHz
 XRbp rf_bias rf_p gnd rppd w=0.5u l=3.58u b=0
