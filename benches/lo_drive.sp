@@ -21,7 +21,7 @@ Xload if_p if_n if_load
 
 * switching-factor fixtures, all idle while the gain is measured
 * The DC step across the RF pins is about 8 mV, the LO pair hold 0.4 V, and the 1 Tohm
-* resistors leave the mixer loads free until they are cut to 0.1 ohm.
+* resistors leave the mixer loads free until they are cut to 0.3 ohm.
 Irf rf_n rf_p dc 0
 Ihold xdut.xcore.xmix_lbn xdut.xcore.xmix_lbp dc 0
 Vholdp holdp 0 dc 0
@@ -55,8 +55,8 @@ set hold_level = "$&level"
 * measure the held quad with and without the DC step
 alter vholdp dc = $hold_level
 alter vholdn dc = $hold_level
-alter rholdp = 0.1
-alter rholdn = 0.1
+alter rholdp = 0.3
+alter rholdn = 0.3
 op
 let held_step = i(vholdn) - i(vholdp)
 let held_vin = v(rf_p) - v(rf_n)
@@ -90,8 +90,8 @@ foreach level -6 0 6
   * switch the DC step into held loads
   alter vholdp dc = $hold_level
   alter vholdn dc = $hold_level
-  alter rholdp = 0.1
-  alter rholdn = 0.1
+  alter rholdp = 0.3
+  alter rholdn = 0.3
   alter irf dc = 2u
   echo "progress: LO $level dBm, held transient to 1.25 ns"
   tran 3p 1.25n 0 $maxstep

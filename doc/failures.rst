@@ -272,3 +272,9 @@ IF flatness 2.26 dB at slow, 85 °C
    drains and 37 fF of wiring), which put its pole at 7.25 GHz at tt. The
    DAC switches went from 1 um to 0.5 um a unit, which took 14 fF off each
    node and brought the slow, 85 °C figure to 2.03 dB.
+
+Two layout runs at once
+   ``make mismatch`` and ``make leak-mismatch`` started together each drew the
+   core, and one stopped in the kit's PyCell library, which writes and removes
+   fixed files under /tmp. Draw the core once, then start the targets with
+   ``make -o layout``.

@@ -23,7 +23,7 @@ FLAT_LOW_HZ = 0.5e9
 FLAT_HIGH_HZ = 4e9
 
 # Figures recorded by runs that the block benches do not repeat
-UNTRIMMED_SIGMA_MV = 19.9     # make mismatch, tt, extracted core, 200 samples
+UNTRIMMED_SIGMA_MV = 13.8     # make mismatch, tt, extracted core, 200 samples
 COMPARATOR_SIGMA_MV = 1.16    # comparator_offset bench, tt, 100 samples, eight cascoded instances a side
 SWAP_RESIDUAL_MV = 0.3
 LO_RIPPLE_MV = 0.52

@@ -30,7 +30,8 @@ Ihold xdut.xcore.xmix_lbn xdut.xcore.xmix_lbp dc 100u
 * hold the mixer loads at their own level
 * The 1 Tohm resistors leave the nodes free for the first operating point. They are
 * then cut to 0.1 ohm, so the hold sources take the quad's collector currents.
-* At 1 mohm the held operating point failed to converge with the mixer tail at half current.
+* At 1 mohm the held operating point failed to converge with the mixer tail at half current, and at 0.3 ohm
+* at fast, 85 C, where gmin stepping drove the iref diode's self-heating to NaN.
 Vholdp holdp 0 dc 0
 Vholdn holdn 0 dc 0
 Rholdp holdp xdut.mix_p 1e12

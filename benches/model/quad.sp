@@ -27,8 +27,10 @@ Ihold xdut.xcore.xmix_lbn xdut.xcore.xmix_lbp dc 100u
 
 * hold the mixer loads at their own level
 * The 1 Tohm resistors leave the nodes free for the first operating point. They are
-* then cut to 0.1 ohm, so the hold sources take the quad's collector currents.
-* At 1 mohm the held operating point failed to converge with the mixer tail at half current.
+* then cut to 0.3 ohm, so the hold sources take the quad's collector currents.
+* At 1 mohm the held operating point failed to converge with the mixer tail at half current, and at 0.1 ohm
+* at slow, -20 C, where gmin stepping drove the iref diode's self-heating to NaN. 0.3 ohm moves a held node
+* by under 1 mV and loses 0.25% of the quad's current to the 126 ohm loads.
 Vholdp holdp 0 dc 0
 Vholdn holdn 0 dc 0
 Rholdp holdp xdut.mix_p 1e12
@@ -48,8 +50,8 @@ echo "quad_level_v = $&level"
 echo "quad_lo_hold_v = $&lo_hold"
 alter vholdp dc = $&level
 alter vholdn dc = $&level
-alter rholdp = 0.1
-alter rholdn = 0.1
+alter rholdp = 0.3
+alter rholdn = 0.3
 
 * sweep the RF input outward from the operating point
 * A sweep that starts at a rail failed to converge with the mixer tail at half current.
