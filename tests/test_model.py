@@ -244,9 +244,9 @@ def test_capture_range_and_untrimmed_share():
     model = ember_model.Model(linear_parameters())
     # range 70 mV less the mean step of 140/63 mV (above the 2.2 mV carry) less three comparator sigmas
     assert model.capture_mv() == pytest.approx(70 - 140 / 63 - 3 * 1.16, abs=1e-9)
-    share = math.erfc(model.capture_mv() / (19.9 * math.sqrt(2)))
+    share = math.erfc(model.capture_mv() / (13.8 * math.sqrt(2)))
     assert model.untrimmed_share_outside() == pytest.approx(share, rel=1e-12)
-    assert 1e-3 < share < 2e-3
+    assert 3e-6 < share < 4e-6
 
 
 def test_curve_that_misses_zero_fails():
