@@ -45,6 +45,7 @@ BUDGET = [
     ("comparator.preamp_gain", "min", 10, "", ""),
     ("comparator.tail_vds_v", "min", 0.25, "V", ""),
     ("comparator.decision_delay_ns", "max", 1.8, "ns", ""),
+    ("offset_dc.if_level_v", "min", 1.2, "V", "comparator headroom"),
     ("offset_dc.offset_dc_mv", "max", None, "mV", "untrimmed, reported"),
 ]
 SENSE_WORDS = {"min": "at least", "max": "at most", "above": "above"}

@@ -275,6 +275,123 @@ turned up four more cases. They come from those runs, not from a review.
        1.1 ns before the first edge, for the registers' recovery time.
      - Rows comparator_delay and logic_slack. Met.
 
+Review of the signed-off design
+-------------------------------
+
+The signed-off design of commit deae669 was read again for what a product
+needs beyond the rows: a linear chain, a smaller untrimmed offset, an honest
+noise estimate, stated ports and wires within the kit's current density.
+Rows Y1 to Y10 are those findings. The figures in the last column come from
+runs on 2026-12-21 on the extracted core, circuit of commit 85b034c or later
+(hold resistances of commit 62129aa), unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - Y1
+     - p1db -23.0 dBm at tt against the stretch row's -15 dBm. The followers
+       clipped at 0.233 V peak differential, the IF stage at 0.386 V, and
+       the quad (5 ohm a device) compressed near 0.05 V at its bases.
+     - high
+     - Chain budget by stage (doc/model.md): quad degenerated to 20 ohm a
+       device over eight instances, IF stage of four instances a side with a
+       3.2 mA tail and a 0.32 V load drop, followers with a cross-coupled
+       pull-down that steers 6 mA. Typical gain 15.0 dB.
+     - Model bench (row p1db): -14.68 dBm at tt (run build/runs/me/model_t),
+       -15.82 dBm at slow and -13.51 dBm at fast (reported). ``make
+       compression``: transistors within 0.22 dB of the model from -35 dBm
+       to -5 dBm (doc/model.md). Met at tt.
+   * - Y2
+     - The switching factor was 0.486 where a static tanh pair at the LO
+       reaching the pair gives 0.630, a dynamic loss at 27 GHz.
+     - medium
+     - lo_drive bench and project row. More LO drive does not recover it:
+       1.5 times the LO follower current raised the LO at the pair from
+       0.35 V to 0.39 V and the switching factor by 0.9% (schematic). The
+       budget holds the measured 0.458.
+     - Row lo_drive: gain change from 0 dBm at most 0.059 dB (slow) against
+       1 dB. Switching factor 0.452 to 0.475 from -6 dBm to +6 dBm (run
+       build/runs/me/lod03). Met.
+   * - Y3
+     - Untrimmed sigma 19.9 mV, so the smallest trim range was 3.3 sigma.
+     - high
+     - Eight quad instances a device, four IF instances a side, four
+       follower instances a side, mixer loads of 29 um2 and IF loads of
+       11 um2 for their own mismatch, and an IF gain of 2.4 instead of 2.6
+       (doc/attempts/untrimmed_offset.md).
+     - ``make mismatch``: 13.8 mV sigma (run build/mismatch); the smallest
+       trim range, 64.7 mV at slow, 85 °C, is 4.7 sigma. Met.
+   * - Y4
+     - The SSB noise estimate assumed 2/pi switching and the 1 GHz divider.
+     - medium
+     - The noise bench measures the divider, the RF factor and the switching
+       factor and scales the device part of the static noise factor by them
+       (derivation in doc/model.md).
+     - Stretch row noise_figure: 11.57 dB at tt (run build/runs/me/model_t),
+       against 14 dB. Met.
+   * - Y5
+     - The ports' impedances were not stated.
+     - medium
+     - ``make ports`` reads the RF port from a transient with the LO running
+       and the LO port from .ac and a transient.
+     - RF 12.7 - j130.6 ohm at 28 GHz at tt, return loss 0.81 dB; LO
+       96.0 - j12.2 ohm at 27 GHz with the LO running, 23.7 dB (run
+       build/ports). In the datasheet's pin table. Reported.
+   * - Y6
+     - The mixer tail's 5 mA ran through 1 um of Metal2 and 4 and 6 Via1
+       cuts, against 2 mA/um and 0.4 mA a cut.
+     - high
+     - layout/core.py sizes every path and cut group from a current table
+       at fast, 85 °C, read against the kit's LEF.
+     - tests/test_layout_current.py (pytest, in CI). Met. ember_core stays
+       DRC and LVS clean (signoff/ember_core.toml).
+   * - Y7
+     - A conventional core of the same devices gave 0.81 dB more gain at
+       28 GHz on the schematic.
+     - medium
+     - ``make conventional`` compares the two with the drawn core's
+       capacitance at the conventional core's common-emitter node.
+     - Result in the datasheet, whichever way it fell (run
+       build/conventional). Reported.
+   * - Y8
+     - The conversion deck stopped with 'timestep too small' at +6 dBm of
+       LO at 85 °C with the committed trap settings.
+     - low
+     - The lo_drive bench runs +6 dBm alone with a 2 ps step, where the LO
+       buffer's limiting pair saturates at its input peak. The 0 dBm gain
+       keeps the committed settings.
+     - Row lo_drive at tt, slow and fast. Met. The held operating point of
+       the switching measurement converges only for some hold resistances
+       (doc/failures.rst), a fragility of the benches, not the circuit.
+   * - Y9
+     - A 2.7 mA IF tail would take the IF level to about 1.17 V at slow,
+       -20 °C and the comparator tail under its 0.25 V row.
+     - high
+     - PMOS bleed cannot keep the drop at 0.2 V and still let a side swing
+       up by 0.28 V (doc/failures.rst), so the IF stage has none. Its drop
+       is 0.32 V at tt, the largest the IF level allows.
+     - Project row if_level: 1.218 V at slow, 85 °C against 1.2 V; the
+       comparator bench holds its rows at a 1.2 V common mode. The ten
+       crossings of ``make crossings`` hold it too. Met.
+   * - Y10
+     - An AC-coupled pull-down gives the followers 0.85 to 0.98 at the IF
+       and 0.75 at DC, so a trial step reaches the comparator larger than
+       it settles.
+     - high
+     - The pull-down is a DC-coupled cross-coupled pair: the followers'
+       gain is 0.93 at DC and at the IF. Because it is a positive-feedback
+       loop, the unloaded IF port must stay passive.
+     - Project rows if_port_passive (smallest real part of the unloaded
+       port, 1.21 ohm at slow, 85 °C, from 10 MHz to 100 GHz) and
+       if_port_kick (0.046% left 1 ns after a kick). Met.
+
+
 Results of the make targets
 ---------------------------
 

@@ -4,7 +4,7 @@ Swapped and conventional Gilbert cores, conversion gain side by side
 * The conventional core places if_stage itself. On the schematic signoff's copy comes first and
 * ngspice ignores this one with a redefinition warning.
 .include $ROOT/cells/if_stage.spice
-.include $ROOT/build/conventional/conventional_core.spice
+.include $ROOT/build/conventional_core/conventional_core.spice
 
 * RF in GHz with the LO 1 GHz below, and the common-emitter capacitance in fF
 .param rf_ghz=28

@@ -8,24 +8,24 @@ The available-power gain at an IF frequency f is
 
     G = 4 (R_s / R_out) (D g_m k_rf c_sw R_L A_IF A_fol |H(f)|)^2
 
-with R_s and R_out both 100 ohm. At higher levels g_m and A_IF A_fol are multiplied by their describing-function compression at the quad's input amplitude and at the mixer loads' IF amplitude. H(f) holds three real poles. The table gives each parameter with its block bench and its value at tt (run build/runs/model/tt, 2026-12-20).
+with R_s and R_out both 100 ohm. At higher levels g_m, A_IF and A_fol are each multiplied by their describing-function compression at their own input amplitude. H(f) holds three real poles. The table gives each parameter with its block bench and its value at tt (run build/runs/me/model_t of 2026-12-21, circuit of commit 62129aa, extracted core).
 
 | Parameter | Meaning | Block bench | tt |
 |---|---|---|---|
-| D | RF pin voltage over the source EMF at 28 GHz, LO running | mixing.sp | 0.797 |
-| g_m | quad transconductance at DC, differential current over pin voltage, LO pair held | quad.sp | 41.3 mS |
-| k_rf | quad transconductance at 28 GHz while switching, over g_m | mixing.sp | 1.052 |
-| c_sw | IF product over the switched current (2/pi for a square wave) | mixing.sp | 0.486 |
-| R_L | mixer load a side, mid-band | if_chain.sp | 119.2 ohm |
-| A_IF | IF stage, mid-band | if_chain.sp | 2.162 |
-| A_fol | followers into the IF load, mid-band | if_chain.sp | 0.752 |
-| poles | mixer loads, IF stage, followers | if_chain.sp | 10.2, 19.1 and 39.6 GHz |
+| D | RF pin voltage over the source EMF at 28 GHz, LO running | mixing.sp | 0.720 |
+| g_m | quad transconductance at DC, differential current over pin voltage, LO pair held | quad.sp | 28.0 mS |
+| k_rf | quad transconductance at 28 GHz while switching, over g_m | mixing.sp | 1.075 |
+| c_sw | IF product over the switched current (2/pi for a square wave) | mixing.sp | 0.458 |
+| R_L | mixer load a side, mid-band | if_chain.sp | 125.2 ohm |
+| A_IF | IF stage, mid-band | if_chain.sp | 2.424 |
+| A_fol | followers into the IF load, mid-band | if_chain.sp | 0.934 |
+| poles | mixer loads, IF stage, followers | if_chain.sp | 8.6 GHz, 21.0 GHz, none below 100 GHz |
 
-The divider is taken with the LO running because the RF pins load the source far more while the quad switches. An .ac run of the same circuit with the LO pair held (not part of the bench) gave 0.963, which would put the gain 1.6 dB high. The switching factor is 0.486 rather than 2/pi because 0.32 V peak differential of LO reaches the LO pair at 27 GHz. The mixing bench applies an 8 mV DC step across the RF pins alongside the RF tone, so the 27 GHz component of the quad's current measures c_sw and the 1 GHz component measures the conversion transconductance g_m k_rf c_sw.
+The divider is taken with the LO running because the RF pins load the source far more while the quad switches. The noise bench's .ac run of the same circuit with the LO pair held gives 0.965, which would put the gain 2.5 dB high. The switching factor is 0.458 rather than 2/pi because only about 0.31 V peak differential of LO reaches the LO pair at 27 GHz and the pair does not follow it fully (the lo_drive bench below). The mixing bench applies an 8 mV DC step across the RF pins alongside the RF tone, so the 27 GHz component of the quad's current measures c_sw and the 1 GHz component measures the conversion transconductance g_m k_rf c_sw.
 
 The mixer loads are held at their own level by voltage sources in quad.sp and mixing.sp, so the sources carry the quad's collector currents. if_chain.sp drives a differential current into the unheld loads instead, sweeps it at DC for the static transfer and runs .ac from 10 MHz to 40 GHz. Every block bench contains the whole ember_analog circuit, at code 32 except in the DAC bench, so each block sits at its own operating point behind its real source and into its real load.
 
-Note that the static transfers differ from the mid-band gains by a few percent (the followers give 0.771 at DC and 0.752 from 200 MHz up, the IF stage 2.197 and 2.162). The .ac response moves below 100 MHz, where the HBTs' self-heating (a thermal time constant near 5 ns) still follows the signal, and a 1 GHz IF does not see it. The model therefore takes only the shape of each DC transfer and takes the gain from the mid-band fit. The poles are fitted from 0.2 GHz to 8 GHz, twice the top of the IF band, where each stage fits a single pole within 0.13 dB. Above 8 GHz the poles are an extrapolation.
+Note that the static transfers differ from the mid-band gains by a few percent. The .ac response moves below 100 MHz, where the HBTs' self-heating (a thermal time constant near 5 ns) still follows the signal, and a 1 GHz IF does not see it. The model therefore takes only the shape of each DC transfer and takes the gain from the mid-band fit. The poles are fitted from 0.2 GHz to 8 GHz, twice the top of the IF band, where each stage fits a single pole within 0.14 dB. The followers' cross-coupled pull-down flattens their response and peaks it by about 0.1 dB near 10 GHz, so their fitted pole lies far above the band and the model treats them as flat. Above 8 GHz the poles are an extrapolation.
 
 ## Switching against LO drive
 
@@ -51,15 +51,51 @@ The LO buffer limits, so the LO at the pair stays between 0.28 V and 0.33 V peak
 
 At +6 dBm the limiting pair of the LO buffer saturates at its input peak. At 85 °C the conversion deck's trapezoidal 3 ps step stopped there with 'timestep too small' (fast, 55 ps into the transient), so the bench runs that level alone with a 2 ps maximum step, which makes that level about 1.5 times as costly. At tt, 27 °C, where the 3 ps step also runs, the two steps gave +6 dBm gains 0.03 dB apart and switching factors of 0.455 (3 ps) and 0.463 (2 ps). These did not get past the stop at fast, 85 °C: a decided comparator latch in the operating point (.nodeset and .ic), a ramped LO start over 300 ps, a 0.3 ps first step, 100 Newton iterations a step, device bypass off and xmu = 0.45. reltol = 1e-4 ran as well, at about twice the cost. Gear was not needed.
 
-## Compression and spectra
+## Compression and the chain budget
 
-Compression comes from two static transfers: the quad's current against the pin voltage and the IF output against the mixer loads' differential voltage. The followers limit first, at 0.233 V peak differential into 100 ohm, and the IF stage at 0.386 V at its own output. At the 1 dB compression point (-23.0 dBm) the IF chain gives 0.75 dB of the loss and the quad 0.24 dB.
+Compression comes from three static transfers, each swept in its block deck: the quad's current against the pin voltage, the IF stage's output against the mixer loads' voltage, and the followers' output against the IF stage's output. Every stage in the chain is DC coupled, so its 1 GHz gain has the shape of its static transfer, and the model takes the gain itself from the mid-band fit.
+
+The chain is budgeted for -15 dBm at the source. At that level the source's EMF is 0.159 V peak differential and 0.72 of it reaches the pins. The budget divides the 1 dB of compression allowed at P1dB between three stages, each with its own lever:
+
+| Stage | Design | Lever |
+|---|---|---|
+| quad | eight Nx = 1 instances a device, 160 ohm of emitter resistance each (20 ohm a device), 5 mA tail | the degeneration, about twice the pair's own 2V_T/I of 10 ohm |
+| IF stage | four Nx = 1 instances a side with 222 ohm each, 200 ohm loads, 3.2 mA tail | the load drop (0.32 V at tt), which is also the largest upward swing a side can make |
+| followers | Nx = 2 instances, a cross-coupled pair that steers 6 mA between the two outputs, 0.3 mA standing sinks | the steered current, which is what the load draws at the peak |
+
+The table gives each stage's gain, the amplitude at its input that compresses it by 1 dB on its own, and its input, output and compression at -15 dBm, all in volts peak differential. It is written by `python3 model/ember_model.py budget --parameters MODEL_JSON` from the model bench's parameters (runs build/runs/me/model_t at tt and build/runs/me/model_f at slow, 2026-12-21, extracted core).
+
+Corner tt: P1dB -14.68 dBm, small-signal gain 14.92 dB.
+
+| Stage | Gain | 1 dB compression at its input (V) | Input (V) | Output (V) | Compression (dB) |
+|---|---|---|---|---|---|
+| RF divider | 0.720 | linear | 0.1591 | 0.1144 | 0.00 |
+| quad and switching | 1.725 | 0.160 | 0.1144 | 0.1875 | -0.44 |
+| IF stage | 2.424 | 0.282 | 0.1875 | 0.4381 | -0.32 |
+| followers | 0.934 | past the sweep | 0.4381 | 0.4020 | -0.15 |
+
+Corner slow (-20 °C): P1dB -15.82 dBm, small-signal gain 13.82 dB.
+
+| Stage | Gain | 1 dB compression at its input (V) | Input (V) | Output (V) | Compression (dB) |
+|---|---|---|---|---|---|
+| RF divider | 0.697 | linear | 0.1591 | 0.1108 | 0.00 |
+| quad and switching | 1.656 | 0.135 | 0.1108 | 0.1709 | -0.62 |
+| IF stage | 2.380 | 0.238 | 0.1709 | 0.3890 | -0.38 |
+| followers | 0.903 | past the sweep | 0.3890 | 0.3417 | -0.24 |
+
+At fast (85 °C) the model gives P1dB = -13.51 dBm (run build/runs/me/model_f2). The stretch row p1db reads tt only. The slow run held the mixer loads at 0.3 ohm in mixing.sp, where the committed deck uses 0.1 ohm (doc/failures.rst).
+
+The followers' sweep reaches 0.54 V at the IF stage's output without 1 dB of compression, so their 1 dB point lies past it. Three choices of the budget are not obvious:
+
+- The IF stage has no PMOS bleed into its loads. A bleed source stops sourcing when its drain nears vcc, so the stage's output can rise by no more than its load drop whatever the bleed does. The drop is 0.32 V at tt, the largest that keeps the IF level at or above 1.2 V at slow, 85 °C (row if_level).
+- The pull-down is DC coupled. An AC-coupled pull-down would give the followers a different gain at DC and at the IF, and a trim step would reach the comparator larger than it settles.
+- The degeneration also raises the quad's offset at rest against its switching gain, so the quad has eight separate instances a device (Offset and trim, below).
 
 For spectra the model runs the chain in time: the quad's spline transfer times a switching waveform, the mixer-load pole, the IF chain's transfer and then its two poles. Only the fundamental of the switching waveform is measured, so its harmonics come from a tanh limiter with the same fundamental. LO lines appear only as mixing products, because the model is balanced.
 
 ## Offset and trim
 
-The untrimmed offset is 19.9 mV sigma at tt on the extracted core (`make mismatch`, 200 samples, 2026-12-20, commit 930a3e8). The model reads the DAC at codes 0, 31, 32 and 63, each from its own operating point, and takes the larger of the mean step and the step at the carry. An earlier version of this block bench held each code for a 2 ns transient slot, as the dac bench does, and read 2.75 mV at the carry at tt against 2.27 mV from operating points, because the output still moved by a few tenths of a mV at the end of the slot. The model therefore uses operating points.
+The untrimmed offset is 13.8 mV sigma at tt on the extracted core with the LO at rest (`make mismatch`, 200 samples, run build/mismatch of 2026-12-21, circuit of commit 85b034c), and the model uses that figure. The quad carries most of it: with the quad's 32 instances mismatch-free the same target gave 7.9 mV on the schematic of an earlier step of the re-size (doc/failures.rst). With the LO running the offset at fast spreads with a magnitude of 11.6 mV mean and 8.6 mV sigma over 100 samples (`make leak-mismatch`, below). The model reads the DAC at codes 0, 31, 32 and 63, each from its own operating point, and takes the larger of the mean step and the step at the carry. An earlier version of this block bench held each code for a 2 ns transient slot, as the dac bench does, and read 2.75 mV at the carry at tt against 2.27 mV from operating points, because the output still moved by a few tenths of a mV at the end of the slot. The model therefore uses operating points.
 
 The capture range is the smaller side of the DAC range, less the largest step, less three comparator sigmas (1.16 mV at tt, eight cascoded preamplifier instances a side, from the comparator_offset bench). model/trim_search.py models the search of rtl/trim_sar.sv: code 32 held, pass A straight, pass B swapped with its decisions inverted, six decisions each from the MSB, and the final code (kA + kB + 1) / 2, with 0 and 63 as rails. trim_sat is raised only when both passes end at the same rail. Because each pass stops at the code below the crossing, the noiseless residual reaches one whole step, not half of one. The residual after trim adds the swap residual (0.3 mV), the sampled LO ripple (0.52 mV) and DAC settling (0.2 mV) to it, all aligned.
 
@@ -142,19 +178,22 @@ The long records are make targets. Each first runs the model bench at tt into bu
 
 ## Recorded runs
 
-Every run below was at tt with the extracted core, on 2026-12-20.
+Every run below was at tt with the extracted core. The intermodulation, spectrum and trim-noise runs are of 2026-12-20, on the chain before its re-budget, and were not rerun.
 
-`make compression` (started 21:11 UTC, 218 CPU-s) gave these gains. The model stays 0.12 dB to 0.26 dB under the transistors over the whole sweep, and both put the 1 dB point near -23 dBm.
+`make compression` (run build/model of 2026-12-21, circuit of commit 85b034c, 13 transistor runs of 17 CPU-s to 24 CPU-s) gave these gains. The model stays 0.09 dB to 0.21 dB under the transistors over the whole sweep. The transistors reach 1 dB of compression at -14.4 dBm and the model at -14.7 dBm.
 
 | RF (dBm) | Transistors (dB) | Model (dB) |
 |---|---|---|
-| -35 | 16.29 | 16.16 |
-| -30 | 16.17 | 16.04 |
-| -25 | 15.78 | 15.61 |
-| -20 | 14.31 | 14.09 |
-| -15 | 10.61 | 10.34 |
-| -10 | 5.83 | 5.58 |
-| -5 | 0.88 | 0.62 |
+| -35 | 15.00 | 14.91 |
+| -30 | 14.99 | 14.90 |
+| -25 | 14.96 | 14.84 |
+| -20 | 14.83 | 14.67 |
+| -17.5 | 14.64 | 14.44 |
+| -15 | 14.22 | 14.00 |
+| -12.5 | 13.34 | 13.14 |
+| -10 | 11.81 | 11.63 |
+| -7.5 | 9.73 | 9.55 |
+| -5 | 7.40 | 7.20 |
 
 `make intermod` (model) gave IIP3 = -13.3 dBm per tone from the lowest level (-45 dBm a tone), where the third-order products rise 3 dB a dB. Above -25 dBm the extrapolated figure moves as the followers limit.
 
