@@ -151,14 +151,16 @@ all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make chip` | builds the trim logic and runs the whole circuit at typical: search, hand-over, conversion in mission mode, and prints its figures |
-| `make test` | builds, runs the project's tests (pytest), then `signoff run` on every configuration in signoff/ |
+| `make chip` | checks the machine's tools, installs the Python packages of requirements.txt if they are missing, builds the trim logic, draws the core, then runs the whole circuit at typical (search, hand-over, conversion in mission mode) and shows the deck's progress lines as it goes, about 6 CPU-minutes, before it prints the figures |
+| `make test` | the same set-up, then the project's tests (pytest) and `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` installs the Python packages in requirements.txt, runs
+Either command stops with a message naming the missing tool when ngspice,
+Icarus Verilog, `signoff`, a Python with the klayout module (`$PYTHON_EXE`) or
+the kit is absent. `bash .ci/run` installs the Python packages too, runs
 `make test` and prints signoff/pending. Only a last line of `SIGNOFF PASS`
-is signed off. signoff/pending now holds only items that signoff does not
-judge (the stretch row p1db and budgets of the plan), so both configurations
-end `SIGNOFF PASS` while those items stay open.
+is signed off. signoff/pending holds only items that signoff does not judge
+(budgets of the plan), so both configurations end `SIGNOFF PASS` while those
+items stay open.
 
 `make layout` draws the core (the mixer core and the first IF stage) with
 layout/core.py and writes build/gds/ember_core.gds, which is never committed.
@@ -175,14 +177,23 @@ Other targets, none of them part of CI:
 
 | Target | What it does |
 |---|---|
-| `make mismatch` | 200 fixed-seed mismatch samples of the untrimmed DC offset at tt (about 5 CPU-minutes) |
+| `make mismatch` | 200 fixed-seed mismatch samples of the untrimmed DC offset at tt with the LO at rest, and their spread in build/mismatch/spread.md (about 6 CPU-minutes) |
+| `make leak-mismatch` | 100 fixed-seed mismatch samples of the leak bench at fast, LO feedthrough and the offset with the LO running, spread in build/leak_mismatch/spread.md (about 65 CPU-minutes) |
 | `make crossings` | the seven short benches (conversion, flatness, dac, vce, lo_peak, comparator, offset_dc) once at each of the 96 process crossings, with the worst of every figure, its corner and its budget written to build/crossings/table.md (about 6 CPU-hours, about 70 minutes on this machine at five runs at once) |
 | `make solver-check` | conversion, trim and chip at tt with the committed solver settings and again with gear, reltol 1e-4 and a 1 ps step, with each figure's difference (about 35 minutes on two cores) |
 | `make trim-noise` | the model of the search with noisy decisions |
-| `make compression` | the model bench at tt, then the transistor conversion from -35 dBm to -5 dBm against the model (about 4 CPU-minutes) |
+| `make compression` | the model bench at tt, then the transistor conversion from -35 dBm to -5 dBm in 2.5 dB steps against the model (about 6 CPU-minutes) |
 | `make intermod`, `make if-spectrum` | the model bench at tt, then two-tone intermodulation or the IF spectrum to 200 GHz from the model |
+| `make ports` | the RF and LO ports' differential impedance and return loss against 100 ohm from 27 GHz to 29 GHz at tt, slow and fast, in build/ports/table.md (about 2 CPU-minutes) |
+| `make conventional` | a conventional Gilbert core of the same devices (RF on a degenerated lower pair) beside the swapped core at 10, 28 and 40 GHz at tt, with the drawn core's capacitance at its common-emitter node, in build/conventional/table.md (about 6 CPU-minutes) |
 | `make logic`, `make flow` | the logic's Icarus benches, or the stock OpenROAD flow on the trim logic (about 3 minutes on 2 cores); both also run in CI as command benches |
 | `make if-sweep`, `make drift`, `make datasheet-plots` | the datasheet's runs: gain against IF frequency at three corners (about 2 CPU-minutes), the trimmed offset at both temperature ends with the 27 °C code held (about 20 CPU-minutes), and the plots |
+
+`make mismatch` and `make leak-mismatch` draw the core first, and the other
+targets draw it when build/gds/ember_core.gds is absent. The kit's PCell library
+writes fixed files under /tmp, so two targets must not draw at once: to run
+two in parallel, draw once with `make layout`, then start each with
+`make -o layout TARGET`.
 
 `CROSSINGS_JOBS` sets the simulations that `make crossings` runs at once
 (default 6), and you can rerun a few cases in minutes, for example

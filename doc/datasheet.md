@@ -24,9 +24,9 @@ The macro is the subcircuit ember_mixer in top/ember_mixer.spice. Its pins, in t
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| rf_p, rf_n | in | biased on chip, 2.09 V at tt (2.02 V slow, 2.14 V fast) | RF from the off-core balun, AC coupled, 100 ohm differential source |
-| lo_p, lo_n | in | biased on chip, 2.05 V at tt (1.89 V slow, 2.21 V fast) | LO at 27 GHz and 0 dBm, 100 ohm differential termination, AC coupled |
-| if_p, if_n | out | common mode 1.48 V at tt (1.35 V slow, 1.62 V fast) | IF, DC coupled into 100 ohm differential |
+| rf_p, rf_n | in | biased on chip, 2.07 V at tt (2.01 V slow, 2.13 V fast) | RF from the off-core balun, AC coupled, 100 ohm differential source; 12.7 - j130.6 ohm differential at 28 GHz at tt with the LO running |
+| lo_p, lo_n | in | biased on chip, 2.05 V at tt (1.89 V slow, 2.21 V fast) | LO at 27 GHz and 0 dBm, 100 ohm differential termination, AC coupled; 96.0 - j12.2 ohm at 27 GHz at tt with the LO running |
+| if_p, if_n | out | common mode 1.36 V at tt (1.25 V slow, 1.47 V fast) | IF, DC coupled into 100 ohm differential |
 | iref | in | 0.77 V at tt (0.83 V slow, 0.70 V fast) | 50 uA reference current, forced into the pin |
 | vcc | supply | 2.5 V ±5% | analog supply |
 | vdd | supply | 1.2 V ±5% | logic supply |
@@ -39,17 +39,31 @@ The macro is the subcircuit ember_mixer in top/ember_mixer.spice. Its pins, in t
 | trim_done | out | 0 V to vdd | the search has finished |
 | trim_sat | out | 0 V to vdd | both passes of the search ended at the same rail |
 
-The levels come from the if_sweep bench at each corner's own temperature (LO on, eight RF tones at -46 dBm, code 32), run with `make if-sweep` on 2026-12-20 at commit 930a3e8 (extracted core). Do not load the RF and LO pins with a DC path, because their bias is set on chip.
+The levels come from the if_sweep bench at each corner's own temperature (LO on, eight RF tones at -46 dBm, code 32), run with `make if-sweep` on 2026-12-21 on the circuit of commit d9f698d (extracted core). The IF level is held at 1.2 V or more by the project row if_level, because the comparator needs it. Do not load the RF and LO pins with a DC path, because their bias is set on chip.
+
+## Ports
+
+The RF port is far from 100 ohm, because the quad's bases present a capacitance with little loss. The gain rows are available-power gains, so they hold whatever the match, and the off-core balun may tune the port out. The RF figures come from transients with the LO running (pin voltage over source current), because the switching quad loads its bases differently from the quad at rest. Impedances are differential, and return loss is against 100 ohm (`make ports`, run build/ports of 2026-12-21, circuit of commit d9f698d, extracted core).
+
+| Port | GHz | tt | slow | fast |
+|---|---|---|---|---|
+| RF, LO running | 27 | 13.0 - j135.6 ohm, 0.80 dB | 13.6 - j126.3 ohm, 0.90 dB | 12.9 - j146.3 ohm, 0.71 dB |
+| RF, LO running | 28 | 12.7 - j130.6 ohm, 0.81 dB | 13.2 - j121.7 ohm, 0.92 dB | 12.4 - j140.9 ohm, 0.72 dB |
+| RF, LO running | 29 | 12.3 - j126.0 ohm, 0.82 dB | 13.0 - j117.4 ohm, 0.94 dB | 12.0 - j135.9 ohm, 0.73 dB |
+| LO, running | 27 | 96.0 - j12.2 ohm, 23.7 dB | 102.3 - j14.4 ohm, 22.9 dB | 89.4 - j10.0 ohm, 22.3 dB |
+| LO, at rest | 28 | 87.9 - j17.3 ohm, 19.0 dB | 92.7 - j18.9 ohm, 19.6 dB | 83.1 - j15.2 ohm, 18.2 dB |
+
+The 27 GHz RF point is read with the LO at 26 GHz, because a tone at the LO's own frequency cannot be separated from it. Moving the LO from 27 GHz to 26 GHz moved the 28 GHz reading by 0.06 ohm at most. An .ac run with the LO at rest reads the RF port about 6 ohm away from the transient.
 
 ## Supplies and power
 
 | Supply | tt | slow | fast |
 |---|---|---|---|
-| vcc current | 18.0 mA | 14.4 mA | 22.8 mA |
-| vdd current (level shifters) | 0.02 uA | 0.02 uA | 0.08 uA |
-| power, both supplies | 45.1 mW | 34.3 mW | 59.8 mW |
+| vcc current | 20.8 mA | 16.5 mA | 26.5 mA |
+| vdd current (level shifters) | 0.02 uA | 0.02 uA | 0.07 uA |
+| power, both supplies | 52.1 mW | 39.3 mW | 69.5 mW |
 
-The figures were taken while converting, from the same if_sweep runs. The specification limits the power to 60 mW at the typical corner, where the power row gives 45.1 mW (table below). The logic's own power is not in these figures, because the search runs in Icarus during the simulations and draws no current from vdd there. Its power comes from the OpenROAD flow (see Trim logic).
+The figures were taken while converting, from the same if_sweep runs. The specification limits the power to 60 mW at the typical corner, where the power row gives 52.1 mW (table below). The fast corner's 69.5 mW has no limit. The logic's own power is not in these figures, because the search runs in Icarus during the simulations and draws no current from vdd there. Its power comes from the OpenROAD flow (see Trim logic).
 
 ## Trim and mission mode
 
@@ -108,6 +122,33 @@ Every figure below comes from the clean-clone CI run of commit 930a3e8 on 2026-1
 
 The worst process crossing column comes from the run over all 96 crossings, which was made on the circuit of commit d61e901, before the comparator, the IF followers and the DAC reference changed. The ten crossings that held the worst figures were rerun on this circuit, and every figure held the plan's budget there, with the trim range at the worst crossing at 65.4 mV and the largest step at 2.42 mV (doc/crossings.md). The rows model_gain and p1db come from the model bench at tt, logic_bench from the logic's Icarus benches and logic_slack and logic_routing from the OpenROAD flow. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
+## Linearity, LO drive and noise
+
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| input 1 dB compression point | -14.7 dBm | -15.8 dBm | -13.5 dBm | model bench (runs build/runs/me/model_t, model_f and model_f2) |
+| input 1 dB compression point, transistors | -14.4 dBm | | | `make compression`, interpolated between -15 dBm and -12.5 dBm |
+| gain change from 0 dBm of LO to -6 dBm and +6 dBm | 0.049 dB | 0.059 dB | 0.050 dB | lo_drive bench (row lo_drive, run build/runs/me/lod03) |
+| switching factor at LO -6, 0 and +6 dBm | 0.455, 0.458, 0.467 | 0.448, 0.452, 0.461 | 0.464, 0.467, 0.475 | lo_drive bench |
+| SSB noise figure, an estimate from .noise | 11.6 dB | | | noise bench (stretch row noise_figure, run build/runs/me/model_t) |
+| untrimmed offset, LO at rest, sigma over 200 samples | 13.8 mV | | | `make mismatch` (run build/mismatch) |
+| LO feedthrough over 100 mismatch samples, worst and median | | | -35.4 dBm, -46.1 dBm | `make leak-mismatch` (run build/leak_mismatch) |
+| offset with the LO running over the same 100 samples, mean and sigma of its magnitude, largest | | | 11.6 mV, 8.6 mV, 43.2 mV | `make leak-mismatch` |
+
+The model and lo_drive runs are of 2026-12-21 on the circuit of commit 62129aa, `make compression`, `make mismatch` and `make leak-mismatch` on the circuit of commit 85b034c, which differs from 62129aa only in bench hold resistances. All use the extracted core. The chain is budgeted so that the quad, the IF stage and the followers share the 1 dB at P1dB (doc/model.md). The noise figure scales the device part of the static noise factor by the measured RF divider (0.720), RF factor (1.075) and switching factor (0.458), because the device noise at the IF does not shrink with the signal at 28 GHz (doc/model.md).
+
+## Swapped against conventional
+
+A conventional Gilbert core built from the same devices, tail, loads, LO buffer and IF chain (the RF on the LO pair's devices with the quad's degeneration moved under them, the LO on the quad) was run beside the swapped core at tt, both as schematics, with and without 21.1 fF at each common-emitter node, the extracted capacitance of the drawn core's quad emitter nodes (`make conventional`, run build/conventional of 2026-12-21, circuit of commit d9f698d).
+
+| RF (GHz) | Swapped | Conventional | Swapped with Cp | Conventional with Cp | Conventional ahead, with Cp |
+|---|---|---|---|---|---|
+| 10 | 18.65 dB | 18.33 dB | 18.51 dB | 18.30 dB | -0.21 dB |
+| 28 | 16.27 dB | 17.45 dB | 15.99 dB | 17.19 dB | 1.20 dB |
+| 40 | 14.47 dB | 16.38 dB | 14.12 dB | 15.99 dB | 1.88 dB |
+
+With these devices the conventional core gives more gain at 28 GHz and above, and the capacitance at its common-emitter node costs it about as much as it costs the swapped core, so these runs do not show the swapped cell's advantage. The swapped core's largest loss is its switching factor (0.458 at tt), because its LO pair does not follow 27 GHz fully. The conventional core's switching factor was not measured. The swapped cell is what the specification asks for, and this comparison is reported, not acted on.
+
 ## Curves
 
 Conversion gain against IF frequency, from eight RF tones at -46 dBm each with the LO at 27 GHz (`make if-sweep`, 2026-12-20, commit 930a3e8, extracted core). The droop from 0.5 GHz to 4 GHz is 1.25 dB at tt, 1.52 dB at slow and 1.05 dB at fast, within 0.02 dB of the flatness bench's two-tone figures at the same temperature (1.53 dB at slow, -20 °C, and 1.04 dB at fast, 85 °C). At 5 GHz the gain is still 13.0 dB at slow.
@@ -142,7 +183,7 @@ Run: `make drift` (benches/drift.sp through benches/datasheet_runs.py), 2026-12-
 
 ## Layout
 
-Only the core is drawn so far. It measures 49.3 um by 78.3 um, and in the CI run of commit 930a3e8 it passed the kit's DRC deck and LVS in signoff/ember_core.toml. The other blocks are still schematics, so the macro's outline and pin positions are not fixed yet.
+Only the core is drawn so far. It measures 47.45 um by 139.89 um, with a quad of 32 separate instances in rows that share their base busses, and every path sized for its current at fast, 85 °C under the kit's LEF current density (tests/test_layout_current.py). It passes the kit's DRC deck and LVS in signoff/ember_core.toml. The other blocks are still schematics, so the macro's outline and pin positions are not fixed yet.
 
 ![ember_core layout](core_layout.png)
 
