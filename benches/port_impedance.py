@@ -4,15 +4,14 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from measure import check_operating_point, column, read_table, scale, tone
+from signoff_files import run_figures
 
 REFERENCE_OHMS = 100.0
 CORNERS = ("tt", "slow", "fast")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def progress(message):
@@ -65,20 +64,6 @@ def run_measure(arguments):
 
 
 # Table
-
-def read_figures(folder):
-    """Return {name: value} from the 'name = number' lines of a run's logs."""
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = Path(folder) / log
-        if not path.is_file():
-            raise ValueError(f"no {log} in {folder}")
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
-
 
 def impedance_cell(figures, stem):
     """'20.1 - j184 ohm, 0.91 dB' for the figures under stem, or None when absent."""
@@ -162,7 +147,7 @@ def run_table(arguments):
     figures_by_corner = {}
     for corner in arguments.corner:
         folder = runs / "spec" / "ports" / corner
-        figures = read_figures(folder)
+        figures = run_figures(folder)
         if impedance_cell(figures, "rf_28ghz") is None or impedance_cell(figures, "lo_28ghz") is None:
             raise ValueError(f"{folder} holds no RF or LO impedance at 28 GHz")
         progress(f"read {len(figures)} figures from {folder}")

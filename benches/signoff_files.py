@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -40,6 +41,26 @@ def read_values(path, skip_blank=False):
                 raise ValueError(f"{path}:{number}: {row} at {where} appears twice")
             table.setdefault(row, {})[where] = value
     return table
+
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_figures(folder, required=True):
+    """Return {name: value} from the 'name = number' lines of a run's run.log and post.log, the last
+    value of each name; with required, a missing log fails."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / log
+        if not path.is_file():
+            if required:
+                raise ValueError(f"no {log} in {folder}")
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
 def stream(command, log_path, cwd):

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from datasheet_runs import read_figures
+from signoff_files import run_figures
 
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
@@ -23,10 +23,7 @@ def sample_figures(folder, names):
         match = SAMPLE.search(run.name)
         if not match:
             continue
-        figures = {}
-        for log in ("run.log", "post.log"):
-            if (run / log).is_file():
-                figures.update(read_figures(run / log))
+        figures = run_figures(run, required=False)
         missing = [name for name in names if name not in figures]
         if missing:
             raise ValueError(f"{run}: no {' '.join(missing)}")

@@ -44,7 +44,6 @@ EMITTER_NODES = {"xmix_ea": r"xmix_e[12][a-z]$", "xmix_eb": r"xmix_e[34][a-z]$"}
 GROUND = {"gnd", "0"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 POINT = re.compile(r"^tt_cp_ff_(?P<cp>[-+0-9.e]+)_rf_ghz_(?P<rf>[-+0-9.e]+)$")
 
 
@@ -258,19 +257,6 @@ def write_conventional(root):
 
 # Figures and table
 
-def read_figures(folder):
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = Path(folder) / log
-        if not path.is_file():
-            raise ValueError(f"no {log} in {folder}")
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def collect(out):
     """{(RF GHz, Cp fF): figures} from the runs of the conventional bench under out."""
     points = {}
@@ -278,7 +264,7 @@ def collect(out):
         match = POINT.match(folder.name)
         if not match:
             raise ValueError(f"run folder {folder.name} names no RF and Cp")
-        figures = read_figures(folder)
+        figures = signoff_files.run_figures(folder)
         for name in ("swapped_gain_db", "conventional_gain_db"):
             if name not in figures:
                 raise ValueError(f"{folder} holds no {name}")
