@@ -1,7 +1,7 @@
 * Swapped-port Gilbert mixer core
 .subckt mixer_core mix_p mix_n rf_p rf_n lo_p lo_n rf_bias lo_bias vb_mix vcc gnd
 
-* 126 ohm loads, 29 um2 each so that their mismatch stays under a third of the quad's
+* 126 ohm loads, 29 um2 each for their own mismatch
 XRlp vcc mix_p gnd rppd w=8u l=3.61u b=0
 XRln vcc mix_n gnd rppd w=8u l=3.61u b=0
 
@@ -10,7 +10,7 @@ XRbp rf_bias rf_p gnd rppd w=0.5u l=3.58u b=0
 XRbn rf_bias rf_n gnd rppd w=0.5u l=3.58u b=0
 
 * RF quad, eight Nx=1 instances a device so that their area draws average
-* 160 ohm an instance, 20 ohm a device, keeps the quad within 0.3 dB of linear at -15 dBm from the source
+* 160 ohm an instance, 20 ohm a device, keeps the quad within 0.5 dB of linear at -15 dBm from the source
 XQ1a mix_p rf_p e1a gnd npn13G2 Nx=1
 XQ1b mix_p rf_p e1b gnd npn13G2 Nx=1
 XQ1c mix_p rf_p e1c gnd npn13G2 Nx=1

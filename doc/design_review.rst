@@ -395,6 +395,9 @@ runs on 2026-12-21 on the extracted core, circuit of commit 85b034c or later
 Results of the make targets
 ---------------------------
 
+The runs in this section are of 2026-12-20, on the chain before its re-budget.
+The re-budgeted chain's results are in rows Y1 to Y10 above.
+
 ``make mismatch`` ran 200 samples of the offset_dc bench at tt with the LO at
 rest and code 32, on the extracted core with the other blocks as schematics.
 On 2026-12-20, after the bias change of X1 (run build/mismatch), the signed

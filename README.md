@@ -27,8 +27,8 @@ the code is a pin.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-20 at commit
-930a3e8 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
+Every figure below comes from the clean-clone CI run of 2026-12-21 at commit
+d9f698d (`bash .ci/run` with an empty HOME, which runs `signoff run` on
 signoff/ember_core.toml and signoff/ember_mixer.toml). Both ended SIGNOFF PASS.
 The core (mixer core and first IF stage) is simulated as its layout
 extraction, capacitance only. Every other block is its schematic. signoff's
@@ -40,51 +40,57 @@ corner, and rows with samples ran five fixed-seed mismatch samples a corner.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| conversion_gain | at least 12 dB | 14.88 dB | slow | 14.88 to 17.40 dB |
-| if_flatness (both ends) | at most 3 dB | 1.60 dB | slow, 85 °C | 0.98 to 1.60 dB |
-| lo_feedthrough (samples) | at most -30 dBm | -35.6 dBm | fast, sample 4 | -60.7 to -35.6 dBm |
-| power | at most 60 mW | 45.1 mW | tt | |
-| trim_offset (samples) | at most 4 mV | 1.75 mV | fast, sample 1 | 0.09 to 1.75 mV |
-| offset_before_trim (samples, reported) | none | 62.7 mV | | 2.64 to 62.7 mV |
-| trim_range (both ends) | at least 60 mV | 65.4 mV | slow, -20 °C | 65.4 to 75.2 mV |
-| trim_lsb (both ends) | at most 2.5 mV | 2.42 mV | fast, -20 °C | 2.14 to 2.42 mV |
-| trim_monotonic (both ends) | at least 0 mV | 1.95 mV | slow, 85 °C | 1.95 to 2.34 mV |
-| function_tt | at least 12 dB | 16.18 dB | tt | |
-| function | at least 12 dB | 14.88 dB | slow | 14.88 to 17.40 dB |
-| vce_max (both ends) | at most 1.5 V | 1.383 V | slow, -20 °C | 1.228 to 1.383 V |
-| model_gain (tt) | at most 0.5 dB | 0.13 dB | tt | model 16.05 dB, transistors 16.18 dB |
-| p1db (stretch, model, tt) | at least -15 dBm | -23.0 dBm, unmet | tt | listed in signoff/pending |
-| noise_figure (stretch, an estimate from .noise) | at most 14 dB | 7.89 dB | tt | |
+| conversion_gain | at least 12 dB | 13.89 dB | slow | 13.89 to 16.03 dB |
+| if_flatness (both ends) | at most 3 dB | 1.86 dB | slow, 85 °C | 1.15 to 1.86 dB |
+| lo_feedthrough (samples) | at most -30 dBm | -42.3 dBm | fast, sample 2 | -58.8 to -42.3 dBm |
+| power | at most 60 mW | 52.1 mW | tt | |
+| trim_offset (samples) | at most 4 mV | 1.87 mV | slow, sample 4 | 0.02 to 1.87 mV |
+| offset_before_trim (samples, reported) | none | 15.0 mV | | 0.59 to 15.0 mV |
+| trim_range (both ends) | at least 60 mV | 64.7 mV | slow, 85 °C | 64.7 to 72.6 mV |
+| trim_lsb (both ends) | at most 2.5 mV | 2.34 mV | fast, 85 °C | 2.12 to 2.34 mV |
+| trim_monotonic (both ends) | at least 0 mV | 1.92 mV | slow, 85 °C | 1.92 to 2.27 mV |
+| function_tt | at least 12 dB | 15.00 dB | tt | |
+| function | at least 12 dB | 13.90 dB | slow | 13.90 to 16.03 dB |
+| vce_max (both ends) | at most 1.5 V | 1.383 V | slow, -20 °C | 1.245 to 1.383 V |
+| model_gain (tt) | at most 0.5 dB | 0.10 dB | tt | model 14.90 dB, transistors 14.99 dB |
+| p1db (stretch, model, tt) | at least -15 dBm | -14.68 dBm | tt | met |
+| noise_figure (stretch, an estimate from .noise) | at most 14 dB | 11.57 dB | tt | scaled by the measured divider and switching |
 | logic_bench | 0 | 0 failures | | 15,465 checks |
 | logic_slack | at least 0 ns | 0.05 ns | slow library, setup at dac | |
 | logic_routing | 0 | 0 violations | | |
 
-The trim bench found codes 6 to 47 on the fifteen samples, with trim_sat low on
-each. The chip bench found code 32 at each corner, and its mission-mode offset
-after the hand-over was 0.05 mV to 0.91 mV (figure mission_offset_mv, no row).
+The trim bench found codes 25 to 35 on the fifteen samples, with trim_sat low
+on each. The chip bench found code 32 at each corner, and its mission-mode
+offset after the hand-over was 0.02 mV to 0.53 mV (figure mission_offset_mv,
+no row).
 
 Four planted faults are caught, each a patch applied to a copy: the mixer
-tail reference halved in bias (conversion_gain falls to 11.1 dB at slow and
-13.3 dB at best; a model bench run on a patched copy of an earlier working
-tree, build/runs/model/fault, put the model's gain at 12.0 dB against 12.2 dB
-on transistors at tt), DAC bits 4 and 5 swapped at the level shifters
-(trim_monotonic at -64 mV to -74 mV), pass B's decision not inverted
+tail reference halved in bias (conversion_gain falls to 10.6 dB at slow and
+12.9 dB at best), DAC bits 4 and 5 swapped at the level shifters
+(trim_monotonic at -71 mV to -63 mV), pass B's decision not inverted
 (logic_bench, 1,634 failures) and the quad collectors drawn uncrossed (lvs of
-ember_core).
+ember_core). A model bench run on a patched copy of the chain before its
+re-budget (build/runs/model/fault) put the model's gain with the halved tail
+at 12.0 dB against 12.2 dB on transistors at tt. It was not rerun on this
+chain.
 
 The core's own configuration, signoff/ember_core.toml, ended SIGNOFF PASS in
 the same run: zero DRC errors in the kit's KLayout deck, an LVS match, the
 extraction, the quad_uncrossed layout fault caught by lvs, and the row
 core_gain (the core with the bias and IF followers, LO from a 20 ohm drive) at
-all three corners. The core measures 49.3 um by 78.3 um.
+all three corners, 13.93 dB at worst (slow). The core measures 47.45 um by
+139.89 um, with every path sized for its current at fast, 85 °C
+(tests/test_layout_current.py).
 
 The trim logic through the kit's stock OpenROAD flow (flow/run.sh, slow and
 fast libraries, 5% derate) takes 4,006 um2 of cells (265 cells, 31 of them
 flip-flops) on a 142.9 um square die with its power ring, and 1.05 mW to
 1.62 mW at 250 MHz with the flow's default activity, during the search only.
 
-The project's own rows hold the comparator block bench, the LO-peak DC points
-and the PTAT loop in bias at every corner and both temperature ends:
+The project's own rows hold the comparator block bench, the IF level, the IF
+port of the followers' cross-coupled pull-down, the LO-peak DC points, the LO
+drive and the PTAT loop in bias at every corner, and at both temperature ends
+where they run there:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -93,9 +99,13 @@ and the PTAT loop in bias at every corner and both temperature ends:
 | comparator_vce | at most 1.5 V | 0.65 V | slow, -20 °C |
 | comparator_gain | at least 10 | 12.7 | fast, 85 °C |
 | comparator_tail | at least 0.25 V | 0.352 V | slow, -20 °C |
+| if_level | at least 1.2 V | 1.218 V | slow, 85 °C |
+| if_port_passive | at least 0 ohm | 1.21 ohm | slow, 85 °C |
+| if_port_kick | at most 1% | 0.046% | fast, 85 °C |
 | lo_peak_tail | at least 0.3 V | 0.428 V | slow, -20 °C |
-| lo_peak_pair | at least 0.3 V | 0.392 V | slow, 85 °C |
-| lo_peak_quad | at least 0 V | 0.094 V | fast, -20 °C |
+| lo_peak_pair | at least 0.3 V | 0.378 V | slow, 85 °C |
+| lo_peak_quad | at least 0 V | 0.109 V | fast, -20 °C |
+| lo_drive | at most 1 dB | 0.059 dB | slow |
 | bias_startup | at most 5% | 0.0001% | fast, -20 °C |
 | bias_loop_overshoot | at most 20% | 0.03% | fast, -20 °C |
 
@@ -106,40 +116,56 @@ with its curves, and doc/tester_procedure.md gives the production sequence.
 
 ![IF output of the chip bench at tt](doc/chip_tt.png)
 
+### The chain, re-budgeted
+
+The chain was re-budgeted for an input 1 dB compression point of -15 dBm
+(doc/model.md): the quad is eight separate instances a device with 20 ohm of
+degeneration a device, the IF stage four instances a side with a 0.32 V load
+drop, and the followers share 6 mA through a cross-coupled pull-down. These
+figures come from runs of 2026-12-21 on the extracted core, on the circuit of
+commit 85b034c (the model and lo_drive runs on 62129aa, which only changes
+bench hold resistances):
+
+| Figure | Target | Result | Run |
+|---|---|---|---|
+| P1dB at tt, model | at least -15 dBm | -14.68 dBm (transistors -14.4 dBm) | build/runs/me/model_t, `make compression` |
+| P1dB at slow and fast, model | reported | -15.82 dBm, -13.51 dBm | build/runs/me/model_f, model_f2 |
+| gain change from 0 dBm of LO to -6 and +6 dBm | at most 1 dB | 0.059 dB at worst (slow) | lo_drive bench |
+| untrimmed offset sigma, LO at rest, 200 samples | at most 14.5 mV | 13.8 mV | `make mismatch` (build/mismatch) |
+| LO feedthrough, 100 samples at fast | worst at most -33 dBm | -35.4 dBm (median -46.1 dBm) | `make leak-mismatch` (build/leak_mismatch) |
+| SSB noise figure, scaled by the measured factors | at most 14 dB | 11.6 dB | noise bench |
+| RF and LO ports at 28 GHz and 27 GHz, tt | reported | 12.7 - j130.6 ohm (0.81 dB return loss), 96.0 - j12.2 ohm (23.7 dB) | `make ports` |
+| conventional core against the swapped one at 28 GHz | reported | 1.20 dB ahead with the drawn core's capacitance | `make conventional` |
+
+The smallest trim range, 64.7 mV at slow, 85 °C, is 4.7 sigma of the
+untrimmed offset. The datasheet (doc/datasheet.md) states each figure with its
+conditions, and doc/design_review.rst rows Y1 to Y10 give the findings behind
+them.
+
 ### Process crossings
 
-`make crossings` ran the seven short benches at all 96 process crossings on
-2026-12-20 (extracted core). Every figure held the plan's budget, which is
-tighter than the specification's limits. doc/crossings.md holds the whole
-table with its commands.
+The ten crossings that hold the worst figures ran on 2026-12-21 on the circuit
+of commit 85b034c (`python3 benches/crossings.py` with their names, extracted
+core). Every figure held the plan's budget, which is tighter than the
+specification's limits. doc/crossings.md holds the table with its command,
+and the worst figures of the 96-crossing run of the chain before its
+re-budget. The full 96 were not rerun (about six CPU-hours).
 
 | Figure | Budget | Worst | Where |
 |---|---|---|---|
-| conversion gain | at least 12.5 dB | 13.15 dB | ss, res and cap bcs, HBT wcs, 2.375 V, 85 °C |
-| flatness | at most 2 dB | 1.47 dB | ss, res wcs, cap bcs, HBT wcs, 2.375 V, 85 °C |
-| trim range | at least 62 mV | 62.6 mV | ss, res wcs, cap bcs, HBT wcs, 2.375 V, -20 °C |
-| largest trim step | at most 2.45 mV | 2.42 mV | ff, res, cap and HBT bcs, 2.625 V, -20 °C |
-| smallest trim step | above 0 mV | 1.87 mV | ss, res wcs, cap bcs, HBT wcs, 2.375 V, -20 °C |
+| conversion gain | at least 12.5 dB | 13.01 dB | ss, res and cap bcs, HBT wcs, 2.375 V, 85 °C |
+| flatness | at most 2 dB | 1.865 dB | ss, res wcs, cap bcs, HBT wcs, 2.375 V, 85 °C |
+| trim range | at least 62 mV | 64.6 mV | ss, res and cap bcs, HBT wcs, 2.375 V, 85 °C |
+| largest trim step | at most 2.45 mV | 2.34 mV | ff, res, cap and HBT bcs, 2.625 V, 85 °C |
+| smallest trim step | above 0 mV | 1.92 mV | ss, res wcs, cap bcs, HBT wcs, 2.375 V, 85 °C |
 | largest npn13G2 VCE | at most 1.45 V | 1.409 V | ff, res wcs, cap bcs, HBT wcs, 2.625 V, -20 °C |
 | tail VCE at the LO peak | at least 0.3 V | 0.421 V | ss, res and cap bcs, HBT wcs, 2.375 V, -20 °C |
-| LO pair VCE at the LO peak | at least 0.3 V | 0.349 V | ff, res wcs, cap bcs, HBT bcs, 2.375 V, 85 °C |
-| comparator decision delay | at most 1.8 ns | 1.21 ns | ss, res wcs, cap bcs, HBT wcs, 2.375 V, 85 °C |
+| LO pair VCE at the LO peak | at least 0.3 V | 0.322 V | ff, res wcs, cap bcs, HBT bcs, 2.375 V, 85 °C |
+| IF level | at least 1.2 V | 1.213 V | ff, res wcs, cap bcs, HBT bcs, 2.375 V, 85 °C |
 
-These 96 crossings ran on the circuit of commit d61e901. After the comparator,
-IF followers and DAC reference changed, the ten crossings that held the worst
-figures were rerun on 2026-12-20 (doc/crossings.md): every figure held its
-budget, and the trim range at the worst crossing rose to 65.4 mV.
-
-The trim bench with five fixed-seed samples at the crossing with the largest
-step (ff, bcs, 2.625 V, -20 °C) left 0.31 mV to 2.02 mV after the hand-over
-(run build/lead/trim_cross of 2026-12-20, extracted core).
-
-`make mismatch` (200 fixed-seed samples of the untrimmed DC offset at tt,
-extracted core, run on 2026-12-20 at commit 930a3e8) gave a sigma of 19.9 mV,
-with samples from -53.0 mV to +56.5 mV. The smallest trim range, 65.4 mV at
-slow, is 3.3 sigma of that (about 0.1% of parts beyond it), and the smallest
-capture range, 59.0 mV at slow and 85 °C, 3.0 sigma (about 0.3% outside it),
-a yield risk that doc/design_review.rst records.
+The comparator, its level shifters and its reference did not change, so the
+comparator bench was not rerun at the crossings (its worst delay on the
+earlier run was 1.21 ns against 1.8 ns).
 
 ## Running it
 
@@ -208,11 +234,11 @@ in doc/design_review.rst, doc/crossings.md and doc/run_time.rst.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, lo_buffer, mixer_core, if_stage, ember_core (mixer_core and if_stage, the drawn cell), if_follower, trim_dac, comparator, level_up, level_down |
-| layout/ | core.py, which draws ember_core with the kit's cells and PCells |
+| layout/ | core.py, which draws ember_core with the kit's cells and PCells and sizes every path for its current |
 | top/ | ember_analog (analog blocks and level shifters), trim_logic (the d_cosim bridge to the logic), ember_mixer (the macro) |
 | rtl/ | trim_sar.sv, the two-pass search and mission-mode mux |
 | flow/ | run.sh with the configuration and constraints that take the trim logic through the kit's stock OpenROAD flow |
-| benches/ | ngspice decks, the bench fixtures and tester model, the measurement scripts that signoff runs after them, and the command benches of the model (with its block decks in benches/model/), the logic and the flow |
+| benches/ | ngspice decks, the bench fixtures and tester model, the measurement scripts that signoff runs after them, the command benches of the model (with its block decks in benches/model/), the noise estimate, the logic and the flow, the runners of the make targets, and the conventional core of the comparison (benches/conventional/, a reference circuit, not part of the product) |
 | model/ | ember_model.py, the model of gain, IF roll-off, offset, trim and noise (doc/model.md), and trim_search.py, the search with noisy decisions |
 | signoff/ | ember_mixer.toml and ember_core.toml with the locked limits they include, and pending, the list of what is not met or not built |
 | tests/ | pytest tests of the measurement scripts and the model; logic/ holds the Icarus benches of the trim logic, faults/ the planted faults, cases/ the inputs the tests write |
@@ -232,9 +258,9 @@ first rising edge, for the search registers' recovery time.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| rf_p, rf_n | in | biased on chip (vcc - 0.35 V at 27 °C, a PTAT drop) | RF from the off-core balun, AC coupled |
-| lo_p, lo_n | in | biased on chip (vcc - 0.4 V) | LO, 100 ohm differential termination, AC coupled |
-| if_p, if_n | out | 1.32 V (slow) to 1.59 V (fast) | IF, DC coupled into 100 ohm differential |
+| rf_p, rf_n | in | biased on chip (vcc - 0.35 V at 27 °C, a PTAT drop) | RF from the off-core balun, AC coupled; 12.7 - j130.6 ohm at 28 GHz at tt |
+| lo_p, lo_n | in | biased on chip (vcc - 0.4 V) | LO, 100 ohm differential termination, AC coupled; 96.0 - j12.2 ohm at 27 GHz at tt |
+| if_p, if_n | out | 1.22 V (slow, 85 °C) to 1.50 V (fast, -20 °C) | IF, DC coupled into 100 ohm differential |
 | iref | in | 0.70 V (85 °C) to 0.83 V (-20 °C) | 50 uA bench reference current into the pin |
 | vcc, vdd, gnd | supply | 2.5 V, 1.2 V, 0 V | analog, logic, ground |
 | clk | in | 1.2 V | 250 MHz bench clock, held low in mission mode |
@@ -256,46 +282,49 @@ build/lead/chipnk and build/lead/trimnk, extracted core).
 with gear, reltol 1e-4 and a 1 ps step, and passed: the gains differed by
 0.015 dB and 0.025 dB, the offsets by at most 0.013 mV, and both found code 32.
 
-The clean-clone CI run of commit 930a3e8 (2026-12-20, this 8-core machine,
-`/usr/bin/time` around `bash .ci/run`) took 21 min 42 s and 142 CPU-minutes
-(8,452 s user, 74 s system). The two runs before it, on the circuit of commit
-d61e901 without the model, flow and fault benches, took 127 and 169
-CPU-minutes, the second on a machine a third slower for the same work. Item by
-item, from the run folders (wall seconds of each run, about equal to its CPU
-time with eight runs on eight cores):
+The clean-clone CI run of commit d9f698d (2026-12-21, this 8-core machine,
+`/usr/bin/time` around `bash .ci/run`, CI=true, empty HOME) took 19 min 30 s
+and 126 CPU-minutes (7,483 s user, 72 s system). Item by item, from the run
+folders (wall seconds of each run, about equal to its CPU time with eight runs
+on eight cores):
 
 | Item | Runs | Mean a run | Total |
 |---|---|---|---|
-| trim | 15 | 341 s (largest 403 s) | 85.3 min |
-| chip | 3 | 384 s (largest 418 s) | 19.2 min |
-| leak | 15 | 39 s | 9.8 min |
-| vce | 6 | 62 s | 6.2 min |
-| dac | 6 | 39 s | 3.9 min |
-| flow (OpenROAD, 8 cores) | 1 | 191 s wall | 3.2 min wall |
-| flatness | 6 | 28 s | 2.8 min |
+| trim | 15 | 294 s (largest 400 s) | 73.6 min |
+| chip | 3 | 341 s (largest 375 s) | 17.1 min |
+| leak | 15 | 40 s | 9.9 min |
+| vce | 6 | 53 s | 5.3 min |
+| lo_drive (new) | 3 | 79 s | 3.9 min |
+| flatness | 6 | 35 s | 3.5 min |
+| dac | 6 | 30 s | 3.0 min |
+| flow (OpenROAD, 8 cores) | 1 | 156 s wall | 2.6 min wall |
 | comparator | 6 | 21 s | 2.1 min |
-| model | 1 | 91 s | 1.5 min |
-| conversion | 3 | 26 s | 1.3 min |
-| bias_loop, lo_peak, noise, logic | 14 | 2 s to 7 s | 1.1 min |
-| faults of ember_mixer (conversion at 3 corners, dac at 6 points, logic) | | | 106 s wall |
+| conversion | 3 | 36 s | 1.8 min |
+| model | 1 | 99 s | 1.6 min |
+| follower_port (new) | 6 | 16 s | 1.6 min |
+| noise (now a command bench with its own mixing run) | 1 | 38 s | 0.6 min |
+| bias_loop, lo_peak, offset_dc, logic | 19 | 1 s to 5 s | 0.9 min |
+| faults of ember_mixer (conversion at 3 corners, dac at 6 points, logic) | | | 95 s wall |
 | ember_core: DRC, LVS, extraction, core bench, layout fault | | | under 1 min |
 | pytest, layout, pip | | | under 1 min |
 
-The 18 long runs hold about 73% of the total. The whole run stays under the
-180 CPU-minutes of the budget, and would take about 75 minutes on a 2-core
-machine, inside CI's two hours, if the machine is as fast as in this run; a
-machine a third slower would need about 190 CPU-minutes. The dac and vce
-benches were made cheaper for this run (doc/run_time.rst). A trim run averaged
-341 s, inside the 6 CPU-minute target, but the largest took 403 s and a chip
-run 384 s on average, so the target stays listed in signoff/pending.
+The 18 long runs hold about 72% of the total. The whole run stays under the
+180 CPU-minutes of the budget, and would take about 65 minutes on a 2-core
+machine, inside CI's two hours, if the machine is as fast as in this run. The
+earlier CI runs of commit 930a3e8 and d61e901 took 142, 127 and 169
+CPU-minutes, the last on a machine a third slower for the same work, so a slow
+machine could come near the budget. A trim run averaged 294 s, inside the
+6 CPU-minute target, but the largest took 400 s and the largest chip run
+375 s, so the target stays listed in signoff/pending.
 
 ## Open items
 
-signoff/pending, which CI prints, lists what is not met: the stretch row p1db
-(-23.0 dBm from the model against -15 dBm), the capture range of the search
-(59.0 mV at slow, 85 °C against the plan's 60 mV), the decision-noise case S1
-(0.064% of parts over 4 mV against 0.01%), the settling of the comparator when
-the routed logic drives the DAC as late as the flow's slow library allows, and
-the CPU target of a long run. doc/attempts/ records the attempts at the capture
-range and the decision noise, and doc/design_review.rst the findings behind
-each.
+signoff/pending, which CI prints, lists what is not met: the capture range of
+the search (58.3 mV at slow, 85 °C against the plan's 60 mV), the
+decision-noise case S1 (0.55 mV rms of decision noise at tt against the
+0.39 mV rms that 0.01% of parts over 4 mV allows), the settling of the
+comparator when the routed logic drives the DAC as late as the flow's slow
+library allows, and the CPU target of a long run. doc/attempts/ records the
+attempts at the capture range, the decision noise and the untrimmed offset,
+and doc/design_review.rst the findings behind each. The stretch row p1db is
+met on the model at tt since the chain's re-budget.

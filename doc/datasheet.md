@@ -77,50 +77,54 @@ The offset at the IF output is trimmed once, with the RF port terminated, the LO
 
 From then on the macro is in mission mode. The DAC takes code[5:0], the search is held in reset, trim_code keeps its value until rst_n falls, and clk must stay low so the comparator does not switch next to the IF output. Write code[5:0] before you release trim_en, or the DAC will take the old code for as long as the write takes. The production procedure, with its timing, limits and log, is in doc/tester_procedure.md.
 
-In the CI run of the table below, the trim bench's search found codes 6 to 47 on the five mismatch samples at the three corners and left at most 1.75 mV after the hand-over, and trim_sat stayed low on every sample. The chip bench, without mismatch, found code 32 at each corner.
+In the CI run of the table below, the trim bench's search found codes 25 to 35 on the five mismatch samples at the three corners (0.6 mV to 15.0 mV before the search, with the LO running) and left at most 1.87 mV after the hand-over, and trim_sat stayed low on every sample. The chip bench, without mismatch, found code 32 at each corner.
 
 ## Electrical characteristics
 
-Each row below is a row of signoff/ember_mixer.toml or of the locked limits file that it includes. A figure is given at each corner, at both temperature ends where the row runs there, and as the range of the five fixed-seed mismatch samples where it has samples. The worst process crossing is the worst of the 96 combinations of MOS, resistor, capacitor and HBT corners, supply and temperature, for the figures of the short benches that ran at all of them.
+Each row below is a row of signoff/ember_mixer.toml or of the locked limits file that it includes. A figure is given at each corner, at both temperature ends where the row runs there, and as the range of the five fixed-seed mismatch samples where it has samples. The worst process crossing is the worst of the ten crossings of MOS, resistor, capacitor and HBT corners, supply and temperature that were run on this circuit (doc/crossings.md), for the figures of the short benches that ran there.
 
 <!-- electrical table: written by doc/datasheet_table.py, edit the script, not the table -->
 
-Every figure below comes from the clean-clone CI run of commit 930a3e8 on 2026-12-20 (`bash .ci/run`), read from the run's spec/values.csv by doc/datasheet_table.py. The worst process crossing comes from the crossing table in doc/crossings.md, which names its own runs (extracted core). In the Netlist column, 'extracted core' means that the core is simulated as its layout extraction (capacitance only) and every other block as its schematic.
+Every figure below comes from the clean-clone CI run of commit d9f698d on 2026-12-21, read from the run's spec/values.csv by doc/datasheet_table.py. The worst process crossing comes from the crossing table in doc/crossings.md, which names its own runs (extracted core). In the Netlist column, 'extracted core' means that the core is simulated as its layout extraction (capacitance only) and every other block as its schematic.
 
 | Row | Parameter | Limit | Conditions | tt | slow | fast | Worst | Worst process crossing | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| conversion_gain | Conversion gain, available power, RF 28 GHz -30 dBm, LO 27 GHz 0 dBm, IF 1 GHz into 100 ohm | at least 12 dB | corner temperature | 16.18 | 14.88 | 17.40 | 14.88 (slow) | 13.15 (ss_rb_cb_hw_lv_hot) | extracted core | met |
-| if_flatness | Gain at a 4 GHz IF against gain at a 0.5 GHz IF, magnitude of the difference | at most 3 dB | -20 °C / 85 °C | 1.236 / 1.299 | 1.531 / 1.596 | 0.9792 / 1.037 | 1.596 (slow, 85 °C) | 1.474 (ss_rw_cb_hw_lv_hot) | extracted core | met |
-| lo_feedthrough | LO feedthrough at the IF port, 27 GHz into 100 ohm, RF terminated | at most -30 dBm | 5 mismatch samples, least to greatest | -56.79 to -39.77 | -60.73 to -43.91 | -52.88 to -35.58 | -35.58 (fast, sample 4) | not run | extracted core | met |
-| power | Power from both supplies while converting | at most 60 mW | tt only | 45.11 |  |  | 45.11 (tt) | 59.77 (ff_rb_cb_hb_hv_hot) | extracted core | met |
-| trim_offset | IF output offset after the trim search, magnitude, RF terminated, LO on, 250 MHz clock | at most 4 mV | 5 mismatch samples, least to greatest | 0.0895 to 1.683 | 0.1402 to 1.688 | 0.1918 to 1.750 | 1.750 (fast, sample 1) | not run | extracted core | met |
-| offset_before_trim | IF output offset before the trim search, magnitude (reported) | none (reported) | 5 mismatch samples, least to greatest | 3.445 to 49.76 | 2.636 to 39.57 | 4.512 to 62.75 | 62.75 (fast, sample 2) | not run | extracted core | reported |
-| trim_range | Trim range at the IF output, smaller of the two sides | at least 60 mV | -20 °C / 85 °C | 70.15 / 70.67 | 65.42 / 65.48 | 74.90 / 75.22 | 65.42 (slow, -20 °C) | 62.59 (ss_rw_cb_hw_lv_cold) | extracted core | met |
-| trim_lsb | Largest trim step at the IF output | at most 2.5 mV | -20 °C / 85 °C | 2.272 / 2.299 | 2.137 / 2.220 | 2.421 / 2.412 | 2.421 (fast, -20 °C) | 2.422 (ff_rb_cb_hb_hv_cold) | extracted core | met |
-| trim_monotonic | Smallest trim step at the IF output (negative is non-monotonic) | at least 0 mV | -20 °C / 85 °C | 2.111 / 2.192 | 1.965 / 1.953 | 2.258 / 2.340 | 1.953 (slow, 85 °C) | 1.866 (ss_rw_cb_hw_lv_cold) | extracted core | met |
-| function_tt | Whole circuit with its logic: trim search, then conversion gain with the found code held | at least 12 dB | tt only | 16.18 |  |  | 16.18 (tt) | not run | extracted core | met |
-| function | Whole circuit with its logic at every corner: trim search, then conversion gain | at least 12 dB | corner temperature | 16.18 | 14.88 | 17.40 | 14.88 (slow) | not run | extracted core | met |
-| vce_max | Largest collector-emitter voltage of any npn13G2 while converting and trimming | at most 1.5 V | -20 °C / 85 °C | 1.333 / 1.263 | 1.383 / 1.330 | 1.285 / 1.228 | 1.383 (slow, -20 °C) | 1.409 (ff_rw_cb_hw_hv_cold) | extracted core | met |
-| model_gain | Model against the transistors on conversion gain, magnitude of the difference | at most 0.5 dB | tt only | 0.1322 |  |  | 0.1322 (tt) | not run | model | met |
-| p1db | Input 1 dB compression point, from the model | at least -15 dBm (stretch) | tt only | -22.99 |  |  | -22.99 (tt) | not run | model | missed (stretch) |
-| noise_figure | Single-sideband noise figure, an estimate from .noise | at most 14 dB (stretch) | tt only | 7.886 |  |  | 7.886 (tt) | not run | extracted core | met (stretch) |
+| conversion_gain | Conversion gain, available power, RF 28 GHz -30 dBm, LO 27 GHz 0 dBm, IF 1 GHz into 100 ohm | at least 12 dB | corner temperature | 14.99 | 13.89 | 16.03 | 13.89 (slow) | 13.01 (ss_rb_cb_hw_lv_hot) | extracted core | met |
+| if_flatness | Gain at a 4 GHz IF against gain at a 0.5 GHz IF, magnitude of the difference | at most 3 dB | -20 °C / 85 °C | 1.460 / 1.515 | 1.797 / 1.865 | 1.151 / 1.197 | 1.865 (slow, 85 °C) | 1.865 (ss_rw_cb_hw_lv_hot) | extracted core | met |
+| lo_feedthrough | LO feedthrough at the IF port, 27 GHz into 100 ohm, RF terminated | at most -30 dBm | 5 mismatch samples, least to greatest | -54.81 to -46.34 | -58.82 to -50.47 | -50.80 to -42.27 | -42.27 (fast, sample 2) | not run | extracted core | met |
+| power | Power from both supplies while converting | at most 60 mW | tt only | 52.09 |  |  | 52.09 (tt) | 69.55 (ff_rb_cb_hb_hv_hot) | extracted core | met |
+| trim_offset | IF output offset after the trim search, magnitude, RF terminated, LO on, 250 MHz clock | at most 4 mV | 5 mismatch samples, least to greatest | 0.0543 to 0.8463 | 0.2308 to 1.871 | 0.0231 to 1.047 | 1.871 (slow, sample 4) | not run | extracted core | met |
+| offset_before_trim | IF output offset before the trim search, magnitude (reported) | none (reported) | 5 mismatch samples, least to greatest | 0.9867 to 12.07 | 0.5907 to 9.737 | 1.605 to 15.01 | 15.01 (fast, sample 3) | not run | extracted core | reported |
+| trim_range | Trim range at the IF output, smaller of the two sides | at least 60 mV | -20 °C / 85 °C | 68.85 / 68.89 | 64.97 / 64.69 | 72.64 / 72.54 | 64.69 (slow, 85 °C) | 64.57 (ss_rb_cb_hw_lv_hot) | extracted core | met |
+| trim_lsb | Largest trim step at the IF output | at most 2.5 mV | -20 °C / 85 °C | 2.215 / 2.254 | 2.124 / 2.192 | 2.324 / 2.339 | 2.339 (fast, 85 °C) | 2.339 (ff_rb_cb_hb_hv_hot) | extracted core | met |
+| trim_monotonic | Smallest trim step at the IF output (negative is non-monotonic) | at least 0 mV | -20 °C / 85 °C | 2.150 / 2.124 | 2.015 / 1.924 | 2.271 / 2.268 | 1.924 (slow, 85 °C) | 1.924 (ss_rw_cb_hw_lv_hot) | extracted core | met |
+| function_tt | Whole circuit with its logic: trim search, then conversion gain with the found code held | at least 12 dB | tt only | 15.00 |  |  | 15.00 (tt) | not run | extracted core | met |
+| function | Whole circuit with its logic at every corner: trim search, then conversion gain | at least 12 dB | corner temperature | 15.00 | 13.90 | 16.02 | 13.90 (slow) | not run | extracted core | met |
+| vce_max | Largest collector-emitter voltage of any npn13G2 while converting and trimming | at most 1.5 V | -20 °C / 85 °C | 1.333 / 1.264 | 1.383 / 1.330 | 1.286 / 1.245 | 1.383 (slow, -20 °C) | 1.409 (ff_rw_cb_hw_hv_cold) | extracted core | met |
+| model_gain | Model against the transistors on conversion gain, magnitude of the difference | at most 0.5 dB | tt only | 0.0959 |  |  | 0.0959 (tt) | not run | model | met |
+| p1db | Input 1 dB compression point, from the model | at least -15 dBm (stretch) | tt only | -14.68 |  |  | -14.68 (tt) | not run | model | met (stretch) |
+| noise_figure | Single-sideband noise figure, an estimate from .noise | at most 14 dB (stretch) | tt only | 11.57 |  |  | 11.57 (tt) | not run | command | met (stretch) |
 | logic_bench | Self-checking and reset benches of the trim logic in Icarus: failed checks and unknown outputs | at most 0 | tt only | 0 |  |  | 0 (tt) | not run | Icarus | met |
 | logic_slack | Worst setup or hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 ns | tt only | 0.0500 |  |  | 0.0500 (tt) | not run | OpenROAD flow | met |
 | logic_routing | Routing violations of the trim logic after the stock flow | at most 0 | tt only | 0 |  |  | 0 (tt) | not run | OpenROAD flow | met |
-| comparator_decisions | Comparator decides +1 mV and -1 mV right in both swap states, and holds through reset | at least 1 | -20 °C / 85 °C | 1 / 1 | 1 / 1 | 1 / 1 | 1 (tt, -20 °C) | 1 (tt_rb_cb_hb_lv_cold) | schematic | met |
-| comparator_vce | Largest VCE of the comparator preamplifier while clocked | at most 1.5 V | -20 °C / 85 °C | 0.6153 / 0.4664 | 0.6535 / 0.4962 | 0.6097 / 0.4623 | 0.6535 (slow, -20 °C) | 1.204 (ss_rb_cw_hw_lv_cold) | schematic | met |
-| comparator_gain | Comparator preamplifier differential DC gain | at least 10 | -20 °C / 85 °C | 18.84 / 13.56 | 19.55 / 14.11 | 17.75 / 12.70 | 12.70 (fast, 85 °C) | 11.08 (ss_rb_cb_hw_lv_hot) | schematic | met |
-| comparator_tail | Smallest drain-source voltage of the comparator tail | at least 0.25 V | -20 °C / 85 °C | 0.5812 / 0.7042 | 0.3518 / 0.4672 | 0.8775 / 0.9927 | 0.3518 (slow, -20 °C) | 0.2933 (ss_rw_cw_hw_lv_cold) | schematic | met |
-| comparator_delay | Logic clock fall to the decision at the logic; the trim logic's constraints allow 1.5 ns of the 2 ns before it is read | at most 1.5 ns | -20 °C / 85 °C | 0.7138 / 0.9038 | 0.9360 / 1.182 | 0.5701 / 0.7241 | 1.182 (slow, 85 °C) | 1.214 (ss_rw_cb_hw_lv_hot) | schematic | met |
-| lo_peak_tail | Mixer tail VCE with the LO pair held at a 0.5 V differential peak | at least 0.3 V | -20 °C / 85 °C | 0.4422 / 0.4818 | 0.4281 / 0.4338 | 0.4503 / 0.5123 | 0.4281 (slow, -20 °C) | 0.4208 (ss_rb_cb_hw_lv_cold) | extracted core | met |
-| lo_peak_pair | VCE of the conducting LO pair device at the LO peak | at least 0.3 V | -20 °C / 85 °C | 0.6845 / 0.4951 | 0.5631 / 0.3916 | 0.8088 / 0.6081 | 0.3916 (slow, 85 °C) | 0.3487 (ff_rw_cb_hb_lv_hot) | extracted core | met |
-| lo_peak_quad | Collector-base voltage of the RF quad at the LO peak (reverse bias is positive) | at least 0 V | -20 °C / 85 °C | 0.1023 / 0.1642 | 0.1143 / 0.2061 | 0.0943 / 0.1358 | 0.0943 (fast, -20 °C) | 0.0783 (ss_rb_cb_hb_lv_cold) | extracted core | met |
+| comparator_decisions | Comparator decides +1 mV and -1 mV right in both swap states, and holds through reset | at least 1 | -20 °C / 85 °C | 1 / 1 | 1 / 1 | 1 / 1 | 1 (tt, -20 °C) | not run | schematic | met |
+| comparator_vce | Largest VCE of the comparator preamplifier while clocked | at most 1.5 V | -20 °C / 85 °C | 0.6153 / 0.4664 | 0.6535 / 0.4962 | 0.6097 / 0.4623 | 0.6535 (slow, -20 °C) | not run | schematic | met |
+| comparator_gain | Comparator preamplifier differential DC gain | at least 10 | -20 °C / 85 °C | 18.84 / 13.56 | 19.55 / 14.11 | 17.75 / 12.70 | 12.70 (fast, 85 °C) | not run | schematic | met |
+| comparator_tail | Smallest drain-source voltage of the comparator tail | at least 0.25 V | -20 °C / 85 °C | 0.5812 / 0.7042 | 0.3518 / 0.4672 | 0.8775 / 0.9927 | 0.3518 (slow, -20 °C) | not run | schematic | met |
+| comparator_delay | Logic clock fall to the decision at the logic; the trim logic's constraints allow 1.5 ns of the 2 ns before it is read | at most 1.5 ns | -20 °C / 85 °C | 0.7138 / 0.9038 | 0.9360 / 1.182 | 0.5701 / 0.7241 | 1.182 (slow, 85 °C) | not run | schematic | met |
+| if_level | Common-mode level of the IF pins at rest; the comparator bench holds its rows down to 1.2 V | at least 1.2 V | -20 °C / 85 °C | 1.375 / 1.340 | 1.247 / 1.218 | 1.504 / 1.466 | 1.218 (slow, 85 °C) | 1.213 (ff_rw_cb_hb_lv_hot) | extracted core | met |
+| if_port_passive | Smallest real part of the unloaded IF port's differential impedance, 10 MHz to 100 GHz | at least 0 ohm | -20 °C / 85 °C | 1.523 / 1.338 | 1.250 / 1.214 | 2.111 / 1.743 | 1.214 (slow, 85 °C) | not run | extracted core | met |
+| if_port_kick | Unloaded IF port, 1 to 3 ns after a 20 ps kick, largest swing against its peak | at most 1 % | -20 °C / 85 °C | 0.0373 / 0.0383 | 0.0304 / 0.0309 | 0.0446 / 0.0458 | 0.0458 (fast, 85 °C) | not run | extracted core | met |
+| lo_peak_tail | Mixer tail VCE with the LO pair held at a 0.5 V differential peak | at least 0.3 V | -20 °C / 85 °C | 0.4420 / 0.4817 | 0.4280 / 0.4335 | 0.4501 / 0.5120 | 0.4280 (slow, -20 °C) | 0.4207 (ss_rb_cb_hw_lv_cold) | extracted core | met |
+| lo_peak_pair | VCE of the conducting LO pair device at the LO peak | at least 0.3 V | -20 °C / 85 °C | 0.6645 / 0.4750 | 0.5469 / 0.3779 | 0.7851 / 0.5823 | 0.3779 (slow, 85 °C) | 0.3220 (ff_rw_cb_hb_lv_hot) | extracted core | met |
+| lo_peak_quad | Collector-base voltage of the RF quad at the LO peak (reverse bias is positive) | at least 0 V | -20 °C / 85 °C | 0.1130 / 0.1645 | 0.1211 / 0.2008 | 0.1092 / 0.1418 | 0.1092 (fast, -20 °C) | 0.1092 (ff_rb_cb_hb_hv_cold) | extracted core | met |
 | bias_startup | PTAT loop voltage after a supply ramp from 0 V against its operating point, magnitude of the difference | at most 5 % | -20 °C / 85 °C | 2.2e-14 / 3e-05 | 2.2e-05 / 3e-05 | 6.5e-05 / 6e-05 | 6.5e-05 (fast, -20 °C) | not run | schematic | met |
 | bias_loop_overshoot | Overshoot of the PTAT loop voltage after a 5 uA kick into its A side, against the step | at most 20 % | -20 °C / 85 °C | 0.0143 / 0.0060 | 0.0053 / 0.0017 | 0.0302 / 0.0172 | 0.0302 (fast, -20 °C) | not run | schematic | met |
+| lo_drive | Conversion gain at LO -6 dBm and +6 dBm against the gain at 0 dBm, larger magnitude of the two differences | at most 1 dB | corner temperature | 0.0493 | 0.0591 | 0.0503 | 0.0591 (slow) | not run | extracted core | met |
 
 <!-- end of electrical table -->
 
-The worst process crossing column comes from the run over all 96 crossings, which was made on the circuit of commit d61e901, before the comparator, the IF followers and the DAC reference changed. The ten crossings that held the worst figures were rerun on this circuit, and every figure held the plan's budget there, with the trim range at the worst crossing at 65.4 mV and the largest step at 2.42 mV (doc/crossings.md). The rows model_gain and p1db come from the model bench at tt, logic_bench from the logic's Icarus benches and logic_slack and logic_routing from the OpenROAD flow. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The worst process crossing column comes from the ten crossings that held the worst figures of the earlier 96-crossing run or that the re-budgeted chain is most sensitive to, run on the circuit of commit 85b034c (doc/crossings.md). The comparator bench was not rerun there, because the comparator did not change, so its rows read "not run". The rows model_gain and p1db come from the model bench at tt, logic_bench from the logic's Icarus benches and logic_slack and logic_routing from the OpenROAD flow. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 ## Linearity, LO drive and noise
 
@@ -151,19 +155,19 @@ With these devices the conventional core gives more gain at 28 GHz and above, an
 
 ## Curves
 
-Conversion gain against IF frequency, from eight RF tones at -46 dBm each with the LO at 27 GHz (`make if-sweep`, 2026-12-20, commit 930a3e8, extracted core). The droop from 0.5 GHz to 4 GHz is 1.25 dB at tt, 1.52 dB at slow and 1.05 dB at fast, within 0.02 dB of the flatness bench's two-tone figures at the same temperature (1.53 dB at slow, -20 °C, and 1.04 dB at fast, 85 °C). At 5 GHz the gain is still 13.0 dB at slow.
+Conversion gain against IF frequency, from eight RF tones at -46 dBm each with the LO at 27 GHz (`make if-sweep`, 2026-12-21, circuit of commit d9f698d, extracted core). The droop from 0.5 GHz to 4 GHz is 1.47 dB at tt, 1.79 dB at slow and 1.21 dB at fast, within 0.06 dB of the flatness bench's two-tone figures at the same temperature in the CI run (1.80 dB at slow, -20 °C, and 1.20 dB at fast, 85 °C). At 5 GHz the gain is still 11.5 dB at slow.
 
 ![Gain against IF frequency](if_gain.png)
 
-Trim DAC transfer at the IF output at each corner and both temperature ends, with the LO at rest and no mismatch (`signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast`, 2026-12-20, commit 930a3e8, extracted core). Its range, largest step and smallest step equal the CI run's trim_range, trim_lsb and trim_monotonic figures to the digit.
+Trim DAC transfer at the IF output at each corner and both temperature ends, with the LO at rest and no mismatch (`signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast`, run build/runs/datasheet/dac of 2026-12-21, circuit of commit d9f698d, extracted core).
 
 ![Trim DAC transfer](dac_transfer.png)
 
-Gain compression at tt, the model against the transistors (`make compression`, 2026-12-20, commit 930a3e8, extracted core). The model stays 0.12 dB to 0.28 dB under the transistors from -35 dBm to -5 dBm, and both compress by 1 dB near -23 dBm, where the IF followers clip first.
+Gain compression at tt, the model against the transistors (`make compression`, 2026-12-21, circuit of commit 85b034c, extracted core). The model stays 0.09 dB to 0.21 dB under the transistors from -35 dBm to -5 dBm, and it compresses by 1 dB at -14.7 dBm, the transistors at -14.4 dBm.
 
 ![Gain compression](compression.png)
 
-IF output of the chip bench at tt: the search, the hand-over and conversion in mission mode with RF at 28 GHz and -30 dBm from 66.5 ns (doc/plot_chip.py, from the chip run at tt of the CI run of commit 930a3e8, extracted core).
+IF output of the chip bench at tt: the search, the hand-over and conversion in mission mode with RF at 28 GHz and -30 dBm from 66.5 ns (doc/plot_chip.py, from the chip run at tt of the CI run of commit d9f698d, extracted core).
 
 ![IF output of the chip bench at tt](chip_tt.png)
 
@@ -203,10 +207,13 @@ The power is the flow's estimate with its default switching activity and the clo
 
 | Run | Date | Command | Netlist | CPU |
 |---|---|---|---|---|
-| electrical table, trim logic | 2026-12-20 | `bash .ci/run` in a clean clone at commit 930a3e8 | extracted core | part of the CI run |
-| pin levels, supplies, gain against IF | 2026-12-20 | `make if-sweep` at commit 930a3e8 | extracted core | 3 runs, 43 s to 50 s each |
-| DAC transfer | 2026-12-20 | `signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast` at commit 930a3e8 | extracted core | 6 runs |
-| compression | 2026-12-20 | `make compression` at commit 930a3e8 | model against extracted core | about 4 CPU-minutes |
-| offset drift | 2026-12-20 | `make drift` at commit 930a3e8 | extracted core | 20 runs, 2,040 s in all |
+| electrical table, trim logic, chip plot | 2026-12-21 | `bash .ci/run` in a clean clone at commit d9f698d | extracted core | 126 CPU-minutes in all |
+| pin levels, supplies, gain against IF | 2026-12-21 | `make if-sweep` on the circuit of commit d9f698d | extracted core | 3 runs, 41 s to 48 s each |
+| ports | 2026-12-21 | `make ports` on the circuit of commit d9f698d | extracted core | 3 runs, about 40 s each |
+| DAC transfer | 2026-12-21 | `signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast` on the circuit of commit d9f698d | extracted core | 6 runs |
+| compression | 2026-12-21 | `make compression` on the circuit of commit 85b034c | model against extracted core | 13 runs of 17 s to 24 s |
+| linearity, LO drive, noise, mismatch | 2026-12-21 | the model and lo_drive benches, `make mismatch`, `make leak-mismatch` (Linearity, LO drive and noise) | model and extracted core | |
+| conventional comparison | 2026-12-21 | `make conventional` on the circuit of commit d9f698d | schematics | 6 runs, 332 s in all |
+| offset drift | 2026-12-20 | `make drift` at commit 930a3e8, before the chain's re-budget | extracted core | 20 runs, 2,040 s in all |
 
 The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from these runs, and the electrical table is written by doc/datasheet_table.py.

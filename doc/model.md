@@ -149,23 +149,23 @@ The model bench runs at tt in CI, where the rows model_gain (at most 0.5 dB) and
 
 It prints these figures, and writes model.json with the parameters into its run folder.
 
-| Figure | Source | tt, 2026-12-20 |
+| Figure | Source | tt, 2026-12-21 |
 |---|---|---|
-| gain_db | model, RF -30 dBm | 16.04 dB |
-| transistor_gain_db | transistors, conversion deck with the extracted core | 16.17 dB |
-| gain_error_db | both | 0.13 dB |
-| p1db_dbm | model | -23.0 dBm (stretch row, unmet) |
-| droop_db | model, IF roll-off from 0.5 GHz to 4 GHz only | 0.83 dB |
-| nf_ssb_db | .noise estimate | 7.89 dB |
-| step_mv, range_mv | model from DAC operating points | 2.27 mV, 70.8 mV |
-| capture_mv | model | 64.6 mV |
-| outside_capture_pct | model, untrimmed parts outside the capture range | 0.071% |
-| residual_mv | model, noiseless search plus the aligned terms | 3.29 mV |
-| decision_noise_mv | .noise estimate | 0.68 mV |
+| gain_db | model, RF -30 dBm | 14.90 dB |
+| transistor_gain_db | transistors, conversion deck with the extracted core | 14.99 dB |
+| gain_error_db | both | 0.10 dB |
+| p1db_dbm | model | -14.68 dBm (stretch row, met) |
+| droop_db | model, IF roll-off from 0.5 GHz to 4 GHz only | 0.99 dB |
+| nf_ssb_db | .noise estimate, scaled by the measured factors | 11.57 dB |
+| step_mv, range_mv | model from DAC operating points | 2.19 mV, 69.1 mV |
+| capture_mv | model | 63.5 mV |
+| outside_capture_pct | model, untrimmed parts outside the capture range | 0.0004% |
+| residual_mv | model, noiseless search plus the aligned terms | 3.21 mV |
+| decision_noise_mv | .noise estimate | 0.55 mV |
 
-The bench took 56.4 CPU-s and, in a later run beside another simulation, 67.1 CPU-s at tt (user and system time from `/usr/bin/time` around signoff sim, run build/runs/model/tt). The transistor conversion took 21 s to 22 s of it, the mixing transient 17 s to 19 s and the other block benches 14 s to 21 s together. It exits non-zero when ngspice fails, when a log shows a transient operating point or an error, or when a figure or file is missing.
+The figures are from run build/runs/me/model_t (circuit of commit 62129aa, extracted core), which took 71.4 CPU-s of ngspice. On the chain before its re-budget the bench took 56.4 CPU-s to 67.1 CPU-s. It exits non-zero when ngspice fails, when a log shows a transient operating point or an error, or when a figure or file is missing.
 
-With the planted fault tests/faults/tail_reference_halved.patch applied to a copy of the cells (the mixer tail's reference current halved in bias), the model gave 12.04 dB and the transistors 12.20 dB, against 16.04 dB and 16.17 dB without it. The model follows the tail current because its quad and mixing benches see the halved tail (run build/runs/model/fault, with build/model_fault/fault.toml).
+With the planted fault tests/faults/tail_reference_halved.patch applied to a copy of the cells (the mixer tail's reference current halved in bias), the model of the chain before its re-budget gave 12.04 dB and the transistors 12.20 dB, against 16.04 dB and 16.17 dB without it. The model follows the tail current because its quad and mixing benches see the halved tail (run build/runs/model/fault, with build/model_fault/fault.toml).
 
 The long records are make targets. Each first runs the model bench at tt into build/model/run and reads its model.json.
 

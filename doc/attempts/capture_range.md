@@ -37,3 +37,7 @@ Sixteen instances a side under the same cascodes gave a sigma of 0.85 mV at -20 
 ## Outcome
 
 The capture range stays listed in signoff/pending with its best kept figure, 59.0 mV at slow, 85 °C. The trim logic raises trim_sat only when both passes end at the same rail, so a part between the capture range and the trim range is not rejected: one pass clamps, and the averaged code is off by half of that pass's overshoot. The logic bench checks that case with the comparator's offset at plus and minus 3.9 mV.
+
+## On the re-budgeted chain
+
+The chain's re-budget of 2026-12-21 changed the DAC's reference mirror to six units and halved its switches. In the clean-clone CI run of commit d9f698d the range at slow is 64.98 mV at -20 °C and 64.69 mV at 85 °C, with largest steps of 2.12 mV and 2.19 mV, so the capture range is 59.9 mV at -20 °C and 58.3 mV at 85 °C with the comparator sigmas above. No attempt was made on it in that work, and it stays listed.
