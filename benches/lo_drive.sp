@@ -20,18 +20,24 @@ Xlo lo_p lo_n diff_source dbm={lo_dbm} freq=27e9
 Xload if_p if_n if_load
 
 * switching-factor fixtures, all idle while the gain is measured
-* The DC step across the RF pins is about 8 mV, the LO pair hold 0.4 V, and the 1 Tohm
-* resistors leave the mixer loads free until they are cut to 0.3 ohm.
+* The DC step across the RF pins is about 8 mV and the LO pair hold 0.4 V. Each load hold is a
+* conductance of v(hold_on) v(hold_gate) siemens to its source. The gate rises in a DC sweep, or in a
+* ramp at the start of a transient, so every held solution grows from a converged one: held operating
+* points solved from scratch failed at some corners, where gmin stepping drove the iref diode's
+* self-heating to NaN.
 Irf rf_n rf_p dc 0
 Ihold xdut.xcore.xmix_lbn xdut.xcore.xmix_lbp dc 0
 Vholdp holdp 0 dc 0
 Vholdn holdn 0 dc 0
-Rholdp holdp xdut.mix_p 1e12
-Rholdn holdn xdut.mix_n 1e12
+Von hold_on 0 dc 0
+Vgate gate 0 dc 0
+Vramp hold_gate gate dc 0 pwl(0 0 50p 10)
+Bholdp xdut.mix_p holdp i = v(hold_on) * v(hold_gate) * (v(xdut.mix_p) - v(holdp))
+Bholdn xdut.mix_n holdn i = v(hold_on) * v(hold_gate) * (v(xdut.mix_n) - v(holdn))
 
 * trapezoidal steps of at most 3 ps, as the conversion bench
 .option method=trap reltol=1e-3 rshunt=1e9
-.save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.mix_p) v(xdut.mix_n) v(xdut.xcore.xmix_lbp) v(xdut.xcore.xmix_lbn) i(vholdp) i(vholdn)
+.save v(gate) v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.mix_p) v(xdut.mix_n) v(xdut.xcore.xmix_lbp) v(xdut.xcore.xmix_lbn) i(vholdp) i(vholdn)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,21 +58,22 @@ if lo_hold lt 0.3
 end
 set hold_level = "$&level"
 
-* measure the held quad with and without the DC step
+* measure the held quad with and without the DC step, at the end of each gate sweep
 alter vholdp dc = $hold_level
 alter vholdn dc = $hold_level
-alter rholdp = 0.3
-alter rholdn = 0.3
-op
-let held_step = i(vholdn) - i(vholdp)
-let held_vin = v(rf_p) - v(rf_n)
-let held_level = v(xdut.mix_p)
+alter von dc = 1
+dc vgate 0 10 0.1
+let last = length(v(gate)) - 1
+let held_step = i(vholdn)[last] - i(vholdp)[last]
+let held_vin = v(rf_p)[last] - v(rf_n)[last]
+let held_level = v(xdut.mix_p)[last]
 echo "held_step_a = $&held_step"
 echo "held_vin_v = $&held_vin"
 echo "held_level_v = $&held_level"
 alter irf dc = 0
-op
-let held_zero = i(vholdn) - i(vholdp)
+dc vgate 0 10 0.1
+let last = length(v(gate)) - 1
+let held_zero = i(vholdn)[last] - i(vholdp)[last]
 echo "held_zero_a = $&held_zero"
 
 foreach level -6 0 6
@@ -90,8 +97,7 @@ foreach level -6 0 6
   * switch the DC step into held loads
   alter vholdp dc = $hold_level
   alter vholdn dc = $hold_level
-  alter rholdp = 0.3
-  alter rholdn = 0.3
+  alter von dc = 1
   alter irf dc = 2u
   echo "progress: LO $level dBm, held transient to 1.25 ns"
   tran 3p 1.25n 0 $maxstep

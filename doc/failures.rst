@@ -278,3 +278,15 @@ Two layout runs at once
    core, and one stopped in the kit's PyCell library, which writes and removes
    fixed files under /tmp. Draw the core once, then start the targets with
    ``make -o layout``.
+
+Held operating points that converged only for some hold resistances
+   The mixing block deck and the lo_drive bench held the mixer loads by
+   cutting a 1 Tohm resistor to 0.1 ohm and solving a new operating point.
+   At slow, -20 °C the quad deck failed at 0.1 ohm, at fast, 85 °C the
+   mixing deck failed at 0.3 ohm, and with the planted half tail it failed at
+   0.1 ohm, each time because gmin stepping drove the iref diode's
+   self-heating to NaN. The mixing and lo_drive decks now hold the loads with
+   a behavioural conductance whose gate rises in a DC sweep, or in a 50 ps
+   ramp at the start of a transient, so every held solution grows from a
+   converged one. The quad deck keeps a 0.3 ohm cut, which converged at every
+   locked corner and with the half tail.

@@ -28,14 +28,16 @@ Irf rf_n rf_p dc 2u
 Ihold xdut.xcore.xmix_lbn xdut.xcore.xmix_lbp dc 100u
 
 * hold the mixer loads at their own level
-* The 1 Tohm resistors leave the nodes free for the first operating point. They are
-* then cut to 0.1 ohm, so the hold sources take the quad's collector currents.
-* At 1 mohm the held operating point failed to converge with the mixer tail at half current, and at 0.3 ohm
-* at fast, 85 C, where gmin stepping drove the iref diode's self-heating to NaN.
+* Each hold is a conductance of v(hold_gate) siemens from a load to its source. The gate is 0 for the
+* first operating point and then rises in a DC sweep, or in a ramp at the start of the transient, so
+* every held solution grows from a converged one. Held operating points solved from scratch failed at
+* some corners and hold resistances, where gmin stepping drove the iref diode's self-heating to NaN.
 Vholdp holdp 0 dc 0
 Vholdn holdn 0 dc 0
-Rholdp holdp xdut.mix_p 1e12
-Rholdn holdn xdut.mix_n 1e12
+Vgate gate 0 dc 0
+Vramp hold_gate gate dc 0 pwl(0 0 50p 10)
+Bholdp xdut.mix_p holdp i = v(hold_gate) * (v(xdut.mix_p) - v(holdp))
+Bholdn xdut.mix_n holdn i = v(hold_gate) * (v(xdut.mix_n) - v(holdn))
 
 * trapezoidal steps of at most 3 ps, as the conversion bench
 .option method=trap reltol=1e-3 rshunt=1e9
@@ -50,22 +52,22 @@ let level = (v(xdut.mix_p) + v(xdut.mix_n)) / 2
 echo "mixing_level_v = $&level"
 alter vholdp dc = $&level
 alter vholdn dc = $&level
-alter rholdp = 0.1
-alter rholdn = 0.1
 
-* measure the held quad with and without the DC step
-op
-let held_step = i(vholdn) - i(vholdp)
-let held_vin = v(rf_p) - v(rf_n)
-let held_level = v(xdut.mix_p)
-let lo_hold = v(xdut.xcore.xmix_lbp) - v(xdut.xcore.xmix_lbn)
+* measure the held quad with and without the DC step, at the end of each gate sweep
+dc vgate 0 10 0.1
+let last = length(v(gate)) - 1
+let held_step = i(vholdn)[last] - i(vholdp)[last]
+let held_vin = v(rf_p)[last] - v(rf_n)[last]
+let held_level = v(xdut.mix_p)[last]
+let lo_hold = v(xdut.xcore.xmix_lbp)[last] - v(xdut.xcore.xmix_lbn)[last]
 echo "mixing_lo_hold_v = $&lo_hold"
 echo "held_step_a = $&held_step"
 echo "held_vin_v = $&held_vin"
 echo "held_level_v = $&held_level"
 alter irf dc = 0
-op
-let held_zero = i(vholdn) - i(vholdp)
+dc vgate 0 10 0.1
+let last = length(v(gate)) - 1
+let held_zero = i(vholdn)[last] - i(vholdp)[last]
 echo "held_zero_a = $&held_zero"
 
 * release the LO pair and run the LO
