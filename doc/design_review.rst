@@ -283,7 +283,7 @@ needs beyond the rows: a linear chain, a smaller untrimmed offset, an honest
 noise estimate, stated ports and wires within the kit's current density.
 Rows Y1 to Y10 are those findings. The figures in the last column come from
 runs on 2026-12-21 on the extracted core, circuit of commit 85b034c or later
-(hold resistances of commit 62129aa), unless a row says otherwise.
+(held-load decks of commit bc41077), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +303,8 @@ runs on 2026-12-21 on the extracted core, circuit of commit 85b034c or later
        device over eight instances, IF stage of four instances a side with a
        3.2 mA tail and a 0.32 V load drop, followers with a cross-coupled
        pull-down that steers 6 mA. Typical gain 15.0 dB.
-     - Model bench (row p1db): -14.68 dBm at tt (run build/runs/me/model_t),
-       -15.82 dBm at slow and -13.51 dBm at fast (reported). ``make
+     - Model bench (row p1db): -14.71 dBm at tt (run build/runs/me/model_g),
+       -15.86 dBm at slow and -13.54 dBm at fast (reported). ``make
        compression``: transistors within 0.22 dB of the model from -35 dBm
        to -5 dBm (doc/model.md). Met at tt.
    * - Y2
@@ -314,10 +314,10 @@ runs on 2026-12-21 on the extracted core, circuit of commit 85b034c or later
      - lo_drive bench and project row. More LO drive does not recover it:
        1.5 times the LO follower current raised the LO at the pair from
        0.35 V to 0.39 V and the switching factor by 0.9% (schematic). The
-       budget holds the measured 0.458.
+       budget holds the measured 0.462.
      - Row lo_drive: gain change from 0 dBm at most 0.059 dB (slow) against
-       1 dB. Switching factor 0.452 to 0.475 from -6 dBm to +6 dBm (run
-       build/runs/me/lod03). Met.
+       1 dB. Switching factor 0.452 to 0.476 from -6 dBm to +6 dBm (run
+       build/runs/me/lod_g). Met.
    * - Y3
      - Untrimmed sigma 19.9 mV, so the smallest trim range was 3.3 sigma.
      - high
@@ -333,7 +333,7 @@ runs on 2026-12-21 on the extracted core, circuit of commit 85b034c or later
      - The noise bench measures the divider, the RF factor and the switching
        factor and scales the device part of the static noise factor by them
        (derivation in doc/model.md).
-     - Stretch row noise_figure: 11.57 dB at tt (run build/runs/me/model_t),
+     - Stretch row noise_figure: 11.57 dB at tt (run build/runs/me/noise_g),
        against 14 dB. Met.
    * - Y5
      - The ports' impedances were not stated.
@@ -366,9 +366,10 @@ runs on 2026-12-21 on the extracted core, circuit of commit 85b034c or later
      - The lo_drive bench runs +6 dBm alone with a 2 ps step, where the LO
        buffer's limiting pair saturates at its input peak. The 0 dBm gain
        keeps the committed settings.
-     - Row lo_drive at tt, slow and fast. Met. The held operating point of
-       the switching measurement converges only for some hold resistances
-       (doc/failures.rst), a fragility of the benches, not the circuit.
+     - Row lo_drive at tt, slow and fast. Met. The held operating points of
+       the switching measurement converged only for some hold resistances
+       until the hold was raised by a DC sweep or a start-up ramp
+       (doc/failures.rst).
    * - Y9
      - A 2.7 mA IF tail would take the IF level to about 1.17 V at slow,
        -20 °C and the comparator tail under its 0.25 V row.

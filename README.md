@@ -123,13 +123,13 @@ The chain was re-budgeted for an input 1 dB compression point of -15 dBm
 degeneration a device, the IF stage four instances a side with a 0.32 V load
 drop, and the followers share 6 mA through a cross-coupled pull-down. These
 figures come from runs of 2026-12-21 on the extracted core, on the circuit of
-commit 85b034c (the model and lo_drive runs on 62129aa, which only changes
-bench hold resistances):
+commit 85b034c (the model, noise and lo_drive runs with the held-load decks of
+commit bc41077, which change no circuit):
 
 | Figure | Target | Result | Run |
 |---|---|---|---|
-| P1dB at tt, model | at least -15 dBm | -14.68 dBm (transistors -14.4 dBm) | build/runs/me/model_t, `make compression` |
-| P1dB at slow and fast, model | reported | -15.82 dBm, -13.51 dBm | build/runs/me/model_f, model_f2 |
+| P1dB at tt, model | at least -15 dBm | -14.71 dBm (transistors -14.4 dBm) | build/runs/me/model_g, `make compression` |
+| P1dB at slow and fast, model | reported | -15.86 dBm, -13.54 dBm | build/runs/me/model_g |
 | gain change from 0 dBm of LO to -6 and +6 dBm | at most 1 dB | 0.059 dB at worst (slow) | lo_drive bench |
 | untrimmed offset sigma, LO at rest, 200 samples | at most 14.5 mV | 13.8 mV | `make mismatch` (build/mismatch) |
 | LO feedthrough, 100 samples at fast | worst at most -33 dBm | -35.4 dBm (median -46.1 dBm) | `make leak-mismatch` (build/leak_mismatch) |

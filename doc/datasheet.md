@@ -130,16 +130,16 @@ The worst process crossing column comes from the ten crossings that held the wor
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| input 1 dB compression point | -14.7 dBm | -15.8 dBm | -13.5 dBm | model bench (runs build/runs/me/model_t, model_f and model_f2) |
+| input 1 dB compression point | -14.7 dBm | -15.9 dBm | -13.5 dBm | model bench (run build/runs/me/model_g) |
 | input 1 dB compression point, transistors | -14.4 dBm | | | `make compression`, interpolated between -15 dBm and -12.5 dBm |
-| gain change from 0 dBm of LO to -6 dBm and +6 dBm | 0.049 dB | 0.059 dB | 0.050 dB | lo_drive bench (row lo_drive, run build/runs/me/lod03) |
-| switching factor at LO -6, 0 and +6 dBm | 0.455, 0.458, 0.467 | 0.448, 0.452, 0.461 | 0.464, 0.467, 0.475 | lo_drive bench |
-| SSB noise figure, an estimate from .noise | 11.6 dB | | | noise bench (stretch row noise_figure, run build/runs/me/model_t) |
+| gain change from 0 dBm of LO to -6 dBm and +6 dBm | 0.049 dB | 0.059 dB | 0.051 dB | lo_drive bench (row lo_drive, run build/runs/me/lod_g) |
+| switching factor at LO -6, 0 and +6 dBm | 0.460, 0.463, 0.469 | 0.452, 0.456, 0.463 | 0.468, 0.471, 0.476 | lo_drive bench |
+| SSB noise figure, an estimate from .noise | 11.6 dB | 11.5 dB | 11.7 dB | noise bench (stretch row noise_figure at tt, run build/runs/me/noise_g) |
 | untrimmed offset, LO at rest, sigma over 200 samples | 13.8 mV | | | `make mismatch` (run build/mismatch) |
 | LO feedthrough over 100 mismatch samples, worst and median | | | -35.4 dBm, -46.1 dBm | `make leak-mismatch` (run build/leak_mismatch) |
 | offset with the LO running over the same 100 samples, mean and sigma of its magnitude, largest | | | 11.6 mV, 8.6 mV, 43.2 mV | `make leak-mismatch` |
 
-The model and lo_drive runs are of 2026-12-21 on the circuit of commit 62129aa, `make compression`, `make mismatch` and `make leak-mismatch` on the circuit of commit 85b034c, which differs from 62129aa only in bench hold resistances. All use the extracted core. The chain is budgeted so that the quad, the IF stage and the followers share the 1 dB at P1dB (doc/model.md). The noise figure scales the device part of the static noise factor by the measured RF divider (0.720), RF factor (1.075) and switching factor (0.458), because the device noise at the IF does not shrink with the signal at 28 GHz (doc/model.md).
+The model, noise and lo_drive runs are of 2026-12-21 with the decks of commit bc41077, `make compression`, `make mismatch` and `make leak-mismatch` on the circuit of commit 85b034c, the same circuit. All use the extracted core. The chain is budgeted so that the quad, the IF stage and the followers share the 1 dB at P1dB (doc/model.md). The noise figure scales the device part of the static noise factor by the measured RF divider (0.726), RF factor (1.056) and switching factor (0.462), because the device noise at the IF does not shrink with the signal at 28 GHz (doc/model.md).
 
 ## Swapped against conventional
 
@@ -151,7 +151,7 @@ A conventional Gilbert core built from the same devices, tail, loads, LO buffer 
 | 28 | 16.27 dB | 17.45 dB | 15.99 dB | 17.19 dB | 1.20 dB |
 | 40 | 14.47 dB | 16.38 dB | 14.12 dB | 15.99 dB | 1.88 dB |
 
-With these devices the conventional core gives more gain at 28 GHz and above, and the capacitance at its common-emitter node costs it about as much as it costs the swapped core, so these runs do not show the swapped cell's advantage. The swapped core's largest loss is its switching factor (0.458 at tt), because its LO pair does not follow 27 GHz fully. The conventional core's switching factor was not measured. The swapped cell is what the specification asks for, and this comparison is reported, not acted on.
+With these devices the conventional core gives more gain at 28 GHz and above, and the capacitance at its common-emitter node costs it about as much as it costs the swapped core, so these runs do not show the swapped cell's advantage. The swapped core's largest loss is its switching factor (0.462 at tt), because its LO pair does not follow 27 GHz fully. The conventional core's switching factor was not measured. The swapped cell is what the specification asks for, and this comparison is reported, not acted on.
 
 ## Curves
 

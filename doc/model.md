@@ -8,20 +8,20 @@ The available-power gain at an IF frequency f is
 
     G = 4 (R_s / R_out) (D g_m k_rf c_sw R_L A_IF A_fol |H(f)|)^2
 
-with R_s and R_out both 100 ohm. At higher levels g_m, A_IF and A_fol are each multiplied by their describing-function compression at their own input amplitude. H(f) holds three real poles. The table gives each parameter with its block bench and its value at tt (run build/runs/me/model_t of 2026-12-21, circuit of commit 62129aa, extracted core).
+with R_s and R_out both 100 ohm. At higher levels g_m, A_IF and A_fol are each multiplied by their describing-function compression at their own input amplitude. H(f) holds three real poles. The table gives each parameter with its block bench and its value at tt (run build/runs/me/model_g of 2026-12-21, circuit of commit d9f698d with the decks of commit bc41077, extracted core).
 
 | Parameter | Meaning | Block bench | tt |
 |---|---|---|---|
-| D | RF pin voltage over the source EMF at 28 GHz, LO running | mixing.sp | 0.720 |
+| D | RF pin voltage over the source EMF at 28 GHz, LO running | mixing.sp | 0.726 |
 | g_m | quad transconductance at DC, differential current over pin voltage, LO pair held | quad.sp | 28.0 mS |
-| k_rf | quad transconductance at 28 GHz while switching, over g_m | mixing.sp | 1.075 |
-| c_sw | IF product over the switched current (2/pi for a square wave) | mixing.sp | 0.458 |
+| k_rf | quad transconductance at 28 GHz while switching, over g_m | mixing.sp | 1.056 |
+| c_sw | IF product over the switched current (2/pi for a square wave) | mixing.sp | 0.462 |
 | R_L | mixer load a side, mid-band | if_chain.sp | 125.2 ohm |
 | A_IF | IF stage, mid-band | if_chain.sp | 2.424 |
 | A_fol | followers into the IF load, mid-band | if_chain.sp | 0.934 |
 | poles | mixer loads, IF stage, followers | if_chain.sp | 8.6 GHz, 21.0 GHz, none below 100 GHz |
 
-The divider is taken with the LO running because the RF pins load the source far more while the quad switches. The noise bench's .ac run of the same circuit with the LO pair held gives 0.965, which would put the gain 2.5 dB high. The switching factor is 0.458 rather than 2/pi because only about 0.31 V peak differential of LO reaches the LO pair at 27 GHz and the pair does not follow it fully (the lo_drive bench below). The mixing bench applies an 8 mV DC step across the RF pins alongside the RF tone, so the 27 GHz component of the quad's current measures c_sw and the 1 GHz component measures the conversion transconductance g_m k_rf c_sw.
+The divider is taken with the LO running because the RF pins load the source far more while the quad switches. The noise bench's .ac run of the same circuit with the LO pair held gives 0.965, which would put the gain 2.5 dB high. The switching factor is 0.462 rather than 2/pi because only about 0.31 V peak differential of LO reaches the LO pair at 27 GHz and the pair does not follow it fully (the lo_drive bench below). The mixing bench applies an 8 mV DC step across the RF pins alongside the RF tone, so the 27 GHz component of the quad's current measures c_sw and the 1 GHz component measures the conversion transconductance g_m k_rf c_sw.
 
 The mixer loads are held at their own level by voltage sources in quad.sp and mixing.sp, so the sources carry the quad's collector currents. if_chain.sp drives a differential current into the unheld loads instead, sweeps it at DC for the static transfer and runs .ac from 10 MHz to 40 GHz. Every block bench contains the whole ember_analog circuit, at code 32 except in the DAC bench, so each block sits at its own operating point behind its real source and into its real load.
 
@@ -31,21 +31,20 @@ Note that the static transfers differ from the mid-band gains by a few percent. 
 
 The lo_drive bench (benches/lo_drive.sp, measured by benches/lo_drive.py) runs the conversion of the conversion bench at LO -6 dBm, 0 dBm and +6 dBm, and measures the switching factor at each level as the mixing block deck does: an 8 mV DC step across the RF pins, the mixer loads held at their own level, and the 27 GHz component of the quad's current over twice the step current that the held quad carries. The project row lo_drive (at most 1 dB) reads gain_change_db, the larger magnitude of the gain's change from 0 dBm to either end. The conversion transients run to 2.5 ns and are measured from 1.4 ns to 2.4 ns, and the held transients run to 1.25 ns and are measured from 0.2 ns to 1.2 ns. Windows placed later in 3 ns and 1.5 ns runs at tt and fast (on an earlier state of the re-size) moved the gains by at most 0.004 dB and the switching factor by 0.2%, and the 0 dBm gain at tt came within 0.002 dB of the conversion bench's.
 
-Each cell gives the figures at -6 dBm, 0 dBm and +6 dBm of LO, from the extracted core with the chain part-way through a re-size (runs build/runs/drive/final_lo_* of 2026-12-21). The LO at the pair is the peak differential voltage at 27 GHz between the LO pair's bases.
+Each cell gives the figures at -6 dBm, 0 dBm and +6 dBm of LO, from the extracted core (run build/runs/me/lod_g of 2026-12-21, decks of commit bc41077). The LO at the pair is the peak differential voltage at 27 GHz between the LO pair's bases.
 
 | Corner | LO at the pair (V) | c_sw | Gain (dB) | gain_change_db | CPU-s |
 |---|---|---|---|---|---|
-| tt, 27 °C | 0.309, 0.311, 0.303 | 0.450, 0.453, 0.463 | 13.53, 13.58, 13.63 | 0.051 | 66 |
-| slow, -20 °C | 0.286, 0.283, 0.276 | 0.443, 0.447, 0.456 | 12.43, 12.49, 12.55 | 0.062 | 80 |
-| fast, 85 °C | 0.316, 0.324, 0.320 | 0.459, 0.462, 0.471 | 14.56, 14.61, 14.64 | 0.053 | 84 |
-| slow, 85 °C | 0.293, 0.300, 0.298 | 0.433, 0.436, 0.443 | 12.07, 12.12, 12.15 | 0.053 | 66 |
+| tt, 27 °C | 0.310, 0.312, 0.302 | 0.460, 0.463, 0.469 | 14.95, 14.99, 15.03 | 0.049 | 60 |
+| slow, -20 °C | 0.287, 0.284, 0.275 | 0.452, 0.456, 0.463 | 13.84, 13.90, 13.95 | 0.059 | 73 |
+| fast, 85 °C | 0.317, 0.326, 0.318 | 0.468, 0.471, 0.476 | 15.98, 16.03, 16.05 | 0.051 | 70 |
 
 You run the bench at one corner, or at another temperature, with
 
     signoff sim signoff/ember_mixer.toml lo_drive --corner fast --out build/runs/drive/fast
     signoff sim signoff/ember_mixer.toml lo_drive --corner slow --at temp=85 --out build/runs/drive/slow_85
 
-The row lo_drive runs at the locked corners only. The slow corner at 85 °C was run with --at temp=85 to show the deck at the point where the conversion deck stopped at +3 dBm. At tt, 85 °C the bench ran on the circuit of 02:22 UTC (gain change 0.056 dB, switching factors 0.446, 0.449 and 0.457, run build/runs/drive/lo_tt_85), but on the later circuit its operating point with the mixer loads held at 0.1 ohm failed (gmin and source stepping both failed, run build/runs/drive/final_lo_tt_85). The same circuit's held operating point converged with 0.3 ohm and 1 ohm and failed with 0.5 ohm, so that convergence is fragile, and the mixing block deck, which holds the loads the same way, shares it.
+The row lo_drive runs at the locked corners only. The held operating points and the held transients raise the loads' hold in a DC sweep or a 50 ps ramp (doc/failures.rst), because a held operating point solved from scratch converged only for some hold resistances.
 
 The LO buffer limits, so the LO at the pair stays between 0.28 V and 0.33 V peak differential over the 12 dB, and the switching factor rises by only 2% to 3% from -6 dBm to +6 dBm. The switching loss is therefore not a shortage of LO drive, and more LO power does not recover it.
 
@@ -63,27 +62,27 @@ The chain is budgeted for -15 dBm at the source. At that level the source's EMF 
 | IF stage | four Nx = 1 instances a side with 222 ohm each, 200 ohm loads, 3.2 mA tail | the load drop (0.32 V at tt), which is also the largest upward swing a side can make |
 | followers | Nx = 2 instances, a cross-coupled pair that steers 6 mA between the two outputs, 0.3 mA standing sinks | the steered current, which is what the load draws at the peak |
 
-The table gives each stage's gain, the amplitude at its input that compresses it by 1 dB on its own, and its input, output and compression at -15 dBm, all in volts peak differential. It is written by `python3 model/ember_model.py budget --parameters MODEL_JSON` from the model bench's parameters (runs build/runs/me/model_t at tt and build/runs/me/model_f at slow, 2026-12-21, extracted core).
+The table gives each stage's gain, the amplitude at its input that compresses it by 1 dB on its own, and its input, output and compression at -15 dBm, all in volts peak differential. It is written by `python3 model/ember_model.py budget --parameters MODEL_JSON` from the model bench's parameters (runs build/runs/me/model_g at tt and slow, 2026-12-21, extracted core).
 
-Corner tt: P1dB -14.68 dBm, small-signal gain 14.92 dB.
-
-| Stage | Gain | 1 dB compression at its input (V) | Input (V) | Output (V) | Compression (dB) |
-|---|---|---|---|---|---|
-| RF divider | 0.720 | linear | 0.1591 | 0.1144 | 0.00 |
-| quad and switching | 1.725 | 0.160 | 0.1144 | 0.1875 | -0.44 |
-| IF stage | 2.424 | 0.282 | 0.1875 | 0.4381 | -0.32 |
-| followers | 0.934 | past the sweep | 0.4381 | 0.4020 | -0.15 |
-
-Corner slow (-20 °C): P1dB -15.82 dBm, small-signal gain 13.82 dB.
+Corner tt: P1dB -14.71 dBm, small-signal gain 14.92 dB.
 
 | Stage | Gain | 1 dB compression at its input (V) | Input (V) | Output (V) | Compression (dB) |
 |---|---|---|---|---|---|
-| RF divider | 0.697 | linear | 0.1591 | 0.1108 | 0.00 |
-| quad and switching | 1.656 | 0.135 | 0.1108 | 0.1709 | -0.62 |
+| RF divider | 0.726 | linear | 0.1591 | 0.1155 | 0.00 |
+| quad and switching | 1.710 | 0.160 | 0.1155 | 0.1874 | -0.45 |
+| IF stage | 2.424 | 0.282 | 0.1874 | 0.4378 | -0.32 |
+| followers | 0.934 | past the sweep | 0.4378 | 0.4017 | -0.15 |
+
+Corner slow (-20 °C): P1dB -15.86 dBm, small-signal gain 13.83 dB.
+
+| Stage | Gain | 1 dB compression at its input (V) | Input (V) | Output (V) | Compression (dB) |
+|---|---|---|---|---|---|
+| RF divider | 0.703 | linear | 0.1591 | 0.1118 | 0.00 |
+| quad and switching | 1.644 | 0.135 | 0.1118 | 0.1709 | -0.63 |
 | IF stage | 2.380 | 0.238 | 0.1709 | 0.3890 | -0.38 |
 | followers | 0.903 | past the sweep | 0.3890 | 0.3417 | -0.24 |
 
-At fast (85 °C) the model gives P1dB = -13.51 dBm (run build/runs/me/model_f2). The stretch row p1db reads tt only. The slow run held the mixer loads at 0.3 ohm in mixing.sp, where the committed deck uses 0.1 ohm (doc/failures.rst).
+At fast (85 °C) the model gives P1dB = -13.54 dBm (same run). The stretch row p1db reads tt only.
 
 The followers' sweep reaches 0.54 V at the IF stage's output without 1 dB of compression, so their 1 dB point lies past it. Three choices of the budget are not obvious:
 
@@ -125,17 +124,17 @@ You run the bench with
 
     signoff sim signoff/ember_mixer.toml noise --corner tt --out build/runs/drive/noise_tt
 
-It prints each term. At tt (run build/runs/drive/final_noise_tt of 2026-12-21, extracted core, with the chain part-way through a re-size) it took 29 CPU-s:
+It prints each term. At the three corners (run build/runs/me/noise_g of 2026-12-21, decks of commit bc41077, extracted core) it gave:
 
-| Figure | Meaning | tt |
-|---|---|---|
-| nf_static_db | 10 log F_0 | 4.44 dB |
-| divider_static | D_0 | 0.964 |
-| divider | D | 0.687 |
-| rf_factor | k_rf | 1.059 |
-| switching | c_sw | 0.453 |
-| nf_square_db | 10 log (F_0 pi^2/4) | 8.36 dB |
-| nf_ssb_db | 10 log F, read by the stretch row noise_figure (at most 14 dB) | 12.47 dB |
+| Figure | Meaning | tt | slow | fast |
+|---|---|---|---|---|
+| nf_static_db | 10 log F_0 | 4.15 dB | 3.85 dB | 4.52 dB |
+| divider_static | D_0 | 0.965 | 0.966 | 0.963 |
+| divider | D | 0.726 | 0.703 | 0.749 |
+| rf_factor | k_rf | 1.056 | 1.052 | 1.057 |
+| switching | c_sw | 0.462 | 0.455 | 0.470 |
+| nf_square_db | 10 log (F_0 pi^2/4) | 8.07 dB | 7.77 dB | 8.45 dB |
+| nf_ssb_db | 10 log F, read by the stretch row noise_figure (at most 14 dB) | 11.57 dB | 11.52 dB | 11.70 dB |
 
 The model bench reports the same estimate from its own mixing and noise runs.
 
@@ -153,8 +152,8 @@ It prints these figures, and writes model.json with the parameters into its run 
 |---|---|---|
 | gain_db | model, RF -30 dBm | 14.90 dB |
 | transistor_gain_db | transistors, conversion deck with the extracted core | 14.99 dB |
-| gain_error_db | both | 0.10 dB |
-| p1db_dbm | model | -14.68 dBm (stretch row, met) |
+| gain_error_db | both | 0.09 dB |
+| p1db_dbm | model | -14.71 dBm (stretch row, met) |
 | droop_db | model, IF roll-off from 0.5 GHz to 4 GHz only | 0.99 dB |
 | nf_ssb_db | .noise estimate, scaled by the measured factors | 11.57 dB |
 | step_mv, range_mv | model from DAC operating points | 2.19 mV, 69.1 mV |
@@ -163,9 +162,9 @@ It prints these figures, and writes model.json with the parameters into its run 
 | residual_mv | model, noiseless search plus the aligned terms | 3.21 mV |
 | decision_noise_mv | .noise estimate | 0.55 mV |
 
-The figures are from run build/runs/me/model_t (circuit of commit 62129aa, extracted core), which took 71.4 CPU-s of ngspice. On the chain before its re-budget the bench took 56.4 CPU-s to 67.1 CPU-s. It exits non-zero when ngspice fails, when a log shows a transient operating point or an error, or when a figure or file is missing.
+The figures are from run build/runs/me/model_g (decks of commit bc41077, extracted core), which took 71.4 CPU-s of ngspice. On the chain before its re-budget the bench took 56.4 CPU-s to 67.1 CPU-s. It exits non-zero when ngspice fails, when a log shows a transient operating point or an error, or when a figure or file is missing.
 
-With the planted fault tests/faults/tail_reference_halved.patch applied to a copy of the cells (the mixer tail's reference current halved in bias), the model of the chain before its re-budget gave 12.04 dB and the transistors 12.20 dB, against 16.04 dB and 16.17 dB without it. The model follows the tail current because its quad and mixing benches see the halved tail (run build/runs/model/fault, with build/model_fault/fault.toml).
+With the planted fault tests/faults/tail_reference_halved.patch applied to a copy of the cells (the mixer tail's reference current halved in bias), the model gave 11.68 dB and the transistors 11.77 dB at tt, against 14.90 dB and 14.99 dB without it (run build/runs/model/fault in a patched clone of commit bc41077). The model follows the tail current because its quad and mixing benches see the halved tail (run build/runs/model/fault, with build/model_fault/fault.toml).
 
 The long records are make targets. Each first runs the model bench at tt into build/model/run and reads its model.json.
 
