@@ -177,13 +177,13 @@ The trim holds its code, but the untrimmed offset grows with absolute temperatur
 
 | Sample (seed) | Code at 27 °C | Offset at code 32, 27 °C (mV) | After trim, -20 °C (mV) | After trim, 27 °C (mV) | After trim, 85 °C (mV) | Drift, -20 °C to 85 °C (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 33 | -2.53 | +0.51 | -0.20 | -0.99 | -1.50 |
-| 2 | 6 | +56.51 | -11.11 | -2.03 | +9.24 | +20.36 |
-| 3 | 44 | -29.44 | +3.16 | -1.84 | -7.95 | -11.11 |
-| 4 | 41 | -20.52 | +2.94 | -0.51 | -4.70 | -7.65 |
-| 5 | 19 | +27.00 | -5.69 | -1.46 | +3.84 | +9.54 |
+| 1 | 28 | +8.71 | -1.94 | -0.56 | +1.13 | +3.07 |
+| 2 | 35 | -6.92 | +1.20 | -0.20 | -1.92 | -3.13 |
+| 3 | 24 | +15.70 | -4.20 | -1.89 | +1.01 | +5.21 |
+| 4 | 31 | +0.54 | -1.70 | -1.69 | -1.69 | +0.01 |
+| 5 | 30 | +3.71 | -1.01 | -0.53 | +0.07 | +1.08 |
 
-Run: `make drift` (benches/drift.sp through benches/datasheet_runs.py), 2026-12-20, commit 930a3e8, extracted core, 15 runs plus the five samples again at 27 °C, which gave the same offsets at every code. The drift from -20 °C to 85 °C is 0.35 to 0.38 times the untrimmed offset at 27 °C on the four samples with more than 10 mV, close to the (358 K - 253 K) / 300 K = 0.35 of an offset that is proportional to absolute temperature. The specification's 4 mV limit after trim therefore holds at the temperature of the trim only. A part with the 57 mV offset of sample 2 moves by 20 mV over the temperature range. If your product needs a small offset over temperature, allow for this drift or trim at the operating temperature. The specification sets no limit on this drift.
+Run: `make drift` (benches/drift.sp through benches/datasheet_runs.py), 2026-12-21, circuit of commit d9f698d, extracted core, 15 runs (1,371 s in all) plus the five samples again at 27 °C, which gave the same offsets at every code. The drift from -20 °C to 85 °C is 0.33 to 0.45 times the offset at code 32 on the three samples with more than 5 mV, close to the (358 K - 253 K) / 300 K = 0.35 of an offset that is proportional to absolute temperature. The specification's 4 mV limit after trim therefore holds at the temperature of the trim only, and sample 3, with a 15.7 mV offset, leaves 4.2 mV at -20 °C. A part with the 40 mV offset of the widest of the 200 samples of `make mismatch` would move by about 14 mV over the temperature range. If your product needs a small offset over temperature, allow for this drift or trim at the operating temperature. The specification sets no limit on this drift.
 
 ## Layout
 
@@ -214,6 +214,6 @@ The power is the flow's estimate with its default switching activity and the clo
 | compression | 2026-12-21 | `make compression` on the circuit of commit 85b034c | model against extracted core | 13 runs of 17 s to 24 s |
 | linearity, LO drive, noise, mismatch | 2026-12-21 | the model and lo_drive benches, `make mismatch`, `make leak-mismatch` (Linearity, LO drive and noise) | model and extracted core | |
 | conventional comparison | 2026-12-21 | `make conventional` on the circuit of commit d9f698d | schematics | 6 runs, 332 s in all |
-| offset drift | 2026-12-20 | `make drift` at commit 930a3e8, before the chain's re-budget | extracted core | 20 runs, 2,040 s in all |
+| offset drift | 2026-12-21 | `make drift` on the circuit of commit d9f698d | extracted core | 20 runs, 1,710 s in all |
 
 The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from these runs, and the electrical table is written by doc/datasheet_table.py.
