@@ -28,7 +28,7 @@ the code is a pin.
 ## Results
 
 Every figure below comes from the clean-clone CI run of 2026-12-21 at commit
-d9f698d (`bash .ci/run` with an empty HOME, which runs `signoff run` on
+bc41077 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
 signoff/ember_core.toml and signoff/ember_mixer.toml). Both ended SIGNOFF PASS.
 The core (mixer core and first IF stage) is simulated as its layout
 extraction, capacitance only. Every other block is its schematic. signoff's
@@ -52,8 +52,8 @@ corner, and rows with samples ran five fixed-seed mismatch samples a corner.
 | function_tt | at least 12 dB | 15.00 dB | tt | |
 | function | at least 12 dB | 13.90 dB | slow | 13.90 to 16.03 dB |
 | vce_max (both ends) | at most 1.5 V | 1.383 V | slow, -20 °C | 1.245 to 1.383 V |
-| model_gain (tt) | at most 0.5 dB | 0.10 dB | tt | model 14.90 dB, transistors 14.99 dB |
-| p1db (stretch, model, tt) | at least -15 dBm | -14.68 dBm | tt | met |
+| model_gain (tt) | at most 0.5 dB | 0.09 dB | tt | model 14.90 dB, transistors 14.99 dB |
+| p1db (stretch, model, tt) | at least -15 dBm | -14.71 dBm | tt | met |
 | noise_figure (stretch, an estimate from .noise) | at most 14 dB | 11.57 dB | tt | scaled by the measured divider and switching |
 | logic_bench | 0 | 0 failures | | 15,465 checks |
 | logic_slack | at least 0 ns | 0.05 ns | slow library, setup at dac | |
@@ -282,40 +282,42 @@ build/lead/chipnk and build/lead/trimnk, extracted core).
 with gear, reltol 1e-4 and a 1 ps step, and passed: the gains differed by
 0.015 dB and 0.025 dB, the offsets by at most 0.013 mV, and both found code 32.
 
-The clean-clone CI run of commit d9f698d (2026-12-21, this 8-core machine,
-`/usr/bin/time` around `bash .ci/run`, CI=true, empty HOME) took 19 min 30 s
-and 126 CPU-minutes (7,483 s user, 72 s system). Item by item, from the run
-folders (wall seconds of each run, about equal to its CPU time with eight runs
-on eight cores):
+The clean-clone CI run of commit bc41077 (2026-12-21, this 8-core machine,
+`/usr/bin/time` around `bash .ci/run`, CI=true, empty HOME) took 19 min 19 s
+and 130 CPU-minutes (7,699 s user, 72 s system). The run of commit d9f698d
+before it, with the same circuit and the earlier held-load decks, took
+19 min 30 s and 126 CPU-minutes. Item by item, from the run folders of the
+bc41077 run (wall seconds of each run, about equal to its CPU time with eight
+runs on eight cores):
 
 | Item | Runs | Mean a run | Total |
 |---|---|---|---|
-| trim | 15 | 294 s (largest 400 s) | 73.6 min |
-| chip | 3 | 341 s (largest 375 s) | 17.1 min |
-| leak | 15 | 40 s | 9.9 min |
-| vce | 6 | 53 s | 5.3 min |
-| lo_drive (new) | 3 | 79 s | 3.9 min |
-| flatness | 6 | 35 s | 3.5 min |
-| dac | 6 | 30 s | 3.0 min |
-| flow (OpenROAD, 8 cores) | 1 | 156 s wall | 2.6 min wall |
-| comparator | 6 | 21 s | 2.1 min |
-| conversion | 3 | 36 s | 1.8 min |
-| model | 1 | 99 s | 1.6 min |
-| follower_port (new) | 6 | 16 s | 1.6 min |
-| noise (now a command bench with its own mixing run) | 1 | 38 s | 0.6 min |
-| bias_loop, lo_peak, offset_dc, logic | 19 | 1 s to 5 s | 0.9 min |
-| faults of ember_mixer (conversion at 3 corners, dac at 6 points, logic) | | | 95 s wall |
+| trim | 15 | 301 s (largest 386 s) | 75.1 min |
+| chip | 3 | 349 s (largest 384 s) | 17.4 min |
+| vce | 6 | 64 s | 6.4 min |
+| leak | 15 | 22 s | 5.6 min |
+| dac | 6 | 37 s | 3.7 min |
+| lo_drive (new) | 3 | 70 s | 3.5 min |
+| flow (OpenROAD, 8 cores) | 1 | 158 s wall | 2.6 min wall |
+| model | 1 | 115 s | 1.9 min |
+| follower_port (new) | 6 | 18 s | 1.8 min |
+| comparator | 6 | 17 s | 1.7 min |
+| flatness | 6 | 17 s | 1.6 min |
+| noise (now a command bench with its own mixing run) | 1 | 51 s | 0.8 min |
+| conversion | 3 | 15 s | 0.8 min |
+| bias_loop, lo_peak, offset_dc, logic | 19 | 2 s to 5 s | 1.0 min |
+| faults of ember_mixer (conversion at 3 corners, dac at 6 points, logic) | | | about 1.5 min wall |
 | ember_core: DRC, LVS, extraction, core bench, layout fault | | | under 1 min |
 | pytest, layout, pip | | | under 1 min |
 
-The 18 long runs hold about 72% of the total. The whole run stays under the
+The 18 long runs hold about 74% of the total. The whole run stays under the
 180 CPU-minutes of the budget, and would take about 65 minutes on a 2-core
 machine, inside CI's two hours, if the machine is as fast as in this run. The
 earlier CI runs of commit 930a3e8 and d61e901 took 142, 127 and 169
 CPU-minutes, the last on a machine a third slower for the same work, so a slow
-machine could come near the budget. A trim run averaged 294 s, inside the
-6 CPU-minute target, but the largest took 400 s and the largest chip run
-375 s, so the target stays listed in signoff/pending.
+machine could come near the budget. A trim run averaged 301 s, inside the
+6 CPU-minute target, but the largest took 386 s and the largest chip run
+384 s, so the target stays listed in signoff/pending.
 
 ## Open items
 

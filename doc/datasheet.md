@@ -85,7 +85,7 @@ Each row below is a row of signoff/ember_mixer.toml or of the locked limits file
 
 <!-- electrical table: written by doc/datasheet_table.py, edit the script, not the table -->
 
-Every figure below comes from the clean-clone CI run of commit d9f698d on 2026-12-21, read from the run's spec/values.csv by doc/datasheet_table.py. The worst process crossing comes from the crossing table in doc/crossings.md, which names its own runs (extracted core). In the Netlist column, 'extracted core' means that the core is simulated as its layout extraction (capacitance only) and every other block as its schematic.
+Every figure below comes from the clean-clone CI run of commit bc41077 on 2026-12-21, read from the run's spec/values.csv by doc/datasheet_table.py. The worst process crossing comes from the crossing table in doc/crossings.md, which names its own runs (extracted core). In the Netlist column, 'extracted core' means that the core is simulated as its layout extraction (capacitance only) and every other block as its schematic.
 
 | Row | Parameter | Limit | Conditions | tt | slow | fast | Worst | Worst process crossing | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -101,8 +101,8 @@ Every figure below comes from the clean-clone CI run of commit d9f698d on 2026-1
 | function_tt | Whole circuit with its logic: trim search, then conversion gain with the found code held | at least 12 dB | tt only | 15.00 |  |  | 15.00 (tt) | not run | extracted core | met |
 | function | Whole circuit with its logic at every corner: trim search, then conversion gain | at least 12 dB | corner temperature | 15.00 | 13.90 | 16.02 | 13.90 (slow) | not run | extracted core | met |
 | vce_max | Largest collector-emitter voltage of any npn13G2 while converting and trimming | at most 1.5 V | -20 °C / 85 °C | 1.333 / 1.264 | 1.383 / 1.330 | 1.286 / 1.245 | 1.383 (slow, -20 °C) | 1.409 (ff_rw_cb_hw_hv_cold) | extracted core | met |
-| model_gain | Model against the transistors on conversion gain, magnitude of the difference | at most 0.5 dB | tt only | 0.0959 |  |  | 0.0959 (tt) | not run | model | met |
-| p1db | Input 1 dB compression point, from the model | at least -15 dBm (stretch) | tt only | -14.68 |  |  | -14.68 (tt) | not run | model | met (stretch) |
+| model_gain | Model against the transistors on conversion gain, magnitude of the difference | at most 0.5 dB | tt only | 0.0940 |  |  | 0.0940 (tt) | not run | model | met |
+| p1db | Input 1 dB compression point, from the model | at least -15 dBm (stretch) | tt only | -14.71 |  |  | -14.71 (tt) | not run | model | met (stretch) |
 | noise_figure | Single-sideband noise figure, an estimate from .noise | at most 14 dB (stretch) | tt only | 11.57 |  |  | 11.57 (tt) | not run | command | met (stretch) |
 | logic_bench | Self-checking and reset benches of the trim logic in Icarus: failed checks and unknown outputs | at most 0 | tt only | 0 |  |  | 0 (tt) | not run | Icarus | met |
 | logic_slack | Worst setup or hold slack of the routed trim logic at the slow and fast corners, 5% derate | at least 0 ns | tt only | 0.0500 |  |  | 0.0500 (tt) | not run | OpenROAD flow | met |
@@ -120,7 +120,7 @@ Every figure below comes from the clean-clone CI run of commit d9f698d on 2026-1
 | lo_peak_quad | Collector-base voltage of the RF quad at the LO peak (reverse bias is positive) | at least 0 V | -20 °C / 85 °C | 0.1130 / 0.1645 | 0.1211 / 0.2008 | 0.1092 / 0.1418 | 0.1092 (fast, -20 °C) | 0.1092 (ff_rb_cb_hb_hv_cold) | extracted core | met |
 | bias_startup | PTAT loop voltage after a supply ramp from 0 V against its operating point, magnitude of the difference | at most 5 % | -20 °C / 85 °C | 2.2e-14 / 3e-05 | 2.2e-05 / 3e-05 | 6.5e-05 / 6e-05 | 6.5e-05 (fast, -20 °C) | not run | schematic | met |
 | bias_loop_overshoot | Overshoot of the PTAT loop voltage after a 5 uA kick into its A side, against the step | at most 20 % | -20 °C / 85 °C | 0.0143 / 0.0060 | 0.0053 / 0.0017 | 0.0302 / 0.0172 | 0.0302 (fast, -20 °C) | not run | schematic | met |
-| lo_drive | Conversion gain at LO -6 dBm and +6 dBm against the gain at 0 dBm, larger magnitude of the two differences | at most 1 dB | corner temperature | 0.0493 | 0.0591 | 0.0503 | 0.0591 (slow) | not run | extracted core | met |
+| lo_drive | Conversion gain at LO -6 dBm and +6 dBm against the gain at 0 dBm, larger magnitude of the two differences | at most 1 dB | corner temperature | 0.0491 | 0.0588 | 0.0505 | 0.0588 (slow) | not run | extracted core | met |
 
 <!-- end of electrical table -->
 
@@ -207,7 +207,8 @@ The power is the flow's estimate with its default switching activity and the clo
 
 | Run | Date | Command | Netlist | CPU |
 |---|---|---|---|---|
-| electrical table, trim logic, chip plot | 2026-12-21 | `bash .ci/run` in a clean clone at commit d9f698d | extracted core | 126 CPU-minutes in all |
+| electrical table, trim logic | 2026-12-21 | `bash .ci/run` in a clean clone at commit bc41077 | extracted core | 130 CPU-minutes in all |
+| chip plot | 2026-12-21 | `bash .ci/run` in a clean clone at commit d9f698d, the same circuit | extracted core | part of that run |
 | pin levels, supplies, gain against IF | 2026-12-21 | `make if-sweep` on the circuit of commit d9f698d | extracted core | 3 runs, 41 s to 48 s each |
 | ports | 2026-12-21 | `make ports` on the circuit of commit d9f698d | extracted core | 3 runs, about 40 s each |
 | DAC transfer | 2026-12-21 | `signoff sim signoff/ember_mixer.toml dac --corner tt,slow,fast` on the circuit of commit d9f698d | extracted core | 6 runs |
