@@ -38,9 +38,11 @@ def drive_figures(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise BenchError(f"no file {log}")
+    try:
+        model_bench.measure.check_operating_point(folder)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
     log_text = log.read_text(errors="replace")
-    if "Transient op" in log_text:
-        raise BenchError(f"{log}: the operating point failed and ngspice fell back to a transient one")
     model_bench.check_lo_hold(log_text, "mixing_lo_hold_v")
     held_gm = model_bench.held_transconductance(log_text)
 

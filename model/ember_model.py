@@ -270,15 +270,16 @@ class Model:
         """Each stage's small-signal gain, 1 dB compression input, and input, output and compression at rf_dbm."""
         pins = self.pin_amplitude(rf_dbm)
         mix = self.p.load_ohms * self.if_current(rf_dbm)
-        ifa = self.p.if_gain * compression(*self.if_stage, mix, "IF stage") * mix
-        out = self.p.follower_gain * compression(*self.followers, ifa, "followers") * ifa
+        kept_if = compression(*self.if_stage, mix, "IF stage")
+        ifa = self.p.if_gain * kept_if * mix
+        kept_followers = compression(*self.followers, ifa, "followers")
+        out = self.p.follower_gain * kept_followers * ifa
         quad_gain = self.transconductance * self.p.switching * self.p.load_ohms
         stages = [
             ("RF divider", self.p.divider, None, emf_peak(rf_dbm), pins, 1.0),
             ("quad and switching", quad_gain, self.quad, pins, mix, compression(*self.quad, pins, "quad")),
-            ("IF stage", self.p.if_gain, self.if_stage, mix, ifa, compression(*self.if_stage, mix, "IF stage")),
-            ("followers", self.p.follower_gain, self.followers, ifa, out,
-             compression(*self.followers, ifa, "followers")),
+            ("IF stage", self.p.if_gain, self.if_stage, mix, ifa, kept_if),
+            ("followers", self.p.follower_gain, self.followers, ifa, out, kept_followers),
         ]
         rows = []
         for name, gain, curve, into, out_of, kept in stages:

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -361,20 +360,6 @@ def extracted_capacitance(root, extraction):
     return {"cp_ff": cp_ff, "source": source}
 
 
-def run_streamed(command, cwd):
-    """Run command, echo its output as it comes, and return its status and output.
-
-    The output is kept in memory because signoff empties the out folder when it starts.
-    """
-    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    lines = []
-    for line in process.stdout:
-        sys.stdout.write(line)
-        sys.stdout.flush()
-        lines.append(line)
-    return process.wait(), "".join(lines)
-
-
 def write_configuration(path):
     """The project's configuration with the conventional bench added and no rows, under build/."""
     document = project_and_lock(ROOT, PROJECT, LIMITS, {"include", "spec", "fault", "goal", "rebuilt"})
@@ -407,10 +392,11 @@ def main(argv=None):
                    "--at", f"cp_ff=0,{capacitance['cp_ff']:.2f}",
                    "-j", str(arguments.jobs), "--out", os.path.relpath(out, ROOT)]
         say(" ".join(command))
-        status, output = run_streamed(command, ROOT)
-        (out / "sim.log").write_text(output)
+        # keep the log beside the generated configuration, because signoff empties its out folder
+        log = (ROOT / CONFIG).parent / "sim.log"
+        status = signoff_files.stream(command, log, ROOT)
         if status:
-            raise ValueError(f"signoff sim exited with {status}, see {os.path.relpath(out / 'sim.log', ROOT)}")
+            raise ValueError(f"signoff sim exited with {status}, see {os.path.relpath(log, ROOT)}")
 
         points = collect(out)
         seconds = signoff_files.run_seconds(out, "spec/conventional/*/run.sp")
