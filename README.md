@@ -260,7 +260,7 @@ first rising edge, for the search registers' recovery time.
 |---|---|---|---|
 | rf_p, rf_n | in | biased on chip (vcc - 0.35 V at 27 °C, a PTAT drop) | RF from the off-core balun, AC coupled; 12.7 - j130.6 ohm at 28 GHz at tt |
 | lo_p, lo_n | in | biased on chip (vcc - 0.4 V) | LO, 100 ohm differential termination, AC coupled; 96.0 - j12.2 ohm at 27 GHz at tt |
-| if_p, if_n | out | 1.22 V (slow, 85 °C) to 1.50 V (fast, -20 °C) | IF, DC coupled into 100 ohm differential |
+| if_p, if_n | out | 1.22 V (slow, 85 °C) to 1.50 V (fast, -20 °C) | IF, DC coupled into 100 ohm across the pins (no DC path to ground) |
 | iref | in | 0.70 V (85 °C) to 0.83 V (-20 °C) | 50 uA bench reference current into the pin |
 | vcc, vdd, gnd | supply | 2.5 V, 1.2 V, 0 V | analog, logic, ground |
 | clk | in | 1.2 V | 250 MHz bench clock, held low in mission mode |

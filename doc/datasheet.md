@@ -26,7 +26,7 @@ The macro is the subcircuit ember_mixer in top/ember_mixer.spice. Its pins, in t
 |---|---|---|---|
 | rf_p, rf_n | in | biased on chip, 2.07 V at tt (2.01 V slow, 2.13 V fast) | RF from the off-core balun, AC coupled, 100 ohm differential source; 12.7 - j130.6 ohm differential at 28 GHz at tt with the LO running |
 | lo_p, lo_n | in | biased on chip, 2.05 V at tt (1.89 V slow, 2.21 V fast) | LO at 27 GHz and 0 dBm, 100 ohm differential termination, AC coupled; 96.0 - j12.2 ohm at 27 GHz at tt with the LO running |
-| if_p, if_n | out | common mode 1.36 V at tt (1.25 V slow, 1.47 V fast) | IF, DC coupled into 100 ohm differential |
+| if_p, if_n | out | common mode 1.36 V at tt (1.25 V slow, 1.47 V fast) | IF, DC coupled into 100 ohm across the pins (no DC path to ground) |
 | iref | in | 0.77 V at tt (0.83 V slow, 0.70 V fast) | 50 uA reference current, forced into the pin |
 | vcc | supply | 2.5 V ±5% | analog supply |
 | vdd | supply | 1.2 V ±5% | logic supply |
@@ -39,7 +39,7 @@ The macro is the subcircuit ember_mixer in top/ember_mixer.spice. Its pins, in t
 | trim_done | out | 0 V to vdd | the search has finished |
 | trim_sat | out | 0 V to vdd | both passes of the search ended at the same rail |
 
-The levels come from the if_sweep bench at each corner's own temperature (LO on, eight RF tones at -46 dBm, code 32), run with `make if-sweep` on 2026-12-21 on the circuit of commit d9f698d (extracted core). The IF level is held at 1.2 V or more by the project row if_level, because the comparator needs it. Do not load the RF and LO pins with a DC path, because their bias is set on chip.
+The levels come from the if_sweep bench at each corner's own temperature (LO on, eight RF tones at -46 dBm, code 32), run with `make if-sweep` on 2026-12-21 on the circuit of commit d9f698d (extracted core). The IF level is held at 1.2 V or more by the project row if_level, because the comparator needs it. Do not load the RF and LO pins with a DC path, because their bias is set on chip. A load from an IF pin to ground or to another voltage draws its DC current from vcc through the followers, and the power figures hold only for the load across the pins.
 
 ## Ports
 

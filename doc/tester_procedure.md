@@ -12,7 +12,7 @@ Every ember-mixer leaves production with its IF offset trimmed. The macro holds 
 | iref | 50 uA forced into the pin (it sits at about 0.77 V at tt) |
 | rf_p, rf_n | terminated in 100 ohm differential (50 ohm a pin to ground), AC coupled, because the pins are biased on chip |
 | lo_p, lo_n | 27 GHz at 0 dBm available from a 100 ohm differential source, AC coupled |
-| if_p, if_n | DC coupled into 100 ohm differential. The benches also put 150 fF on each pin. |
+| if_p, if_n | DC coupled into a 100 ohm resistor across the pins, with no DC path from either pin to ground or to another voltage. The benches also put 150 fF on each pin. |
 | clk | 250 MHz, 0 V to vdd, from 50 ohm. Hold it low until the search starts. |
 | rst_n, trim_en, code[5:0] | 0 V to vdd from 50 ohm |
 | trim_code[5:0], trim_done, trim_sat | read against vdd / 2 |
